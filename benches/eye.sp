@@ -1,0 +1,21 @@
+* iritia eye bench: 28 Mb/s PRBS7, 86.4 nApp over 20 uA ambient
+.param iamb = 20e-6
+.param fled = 3e6
+.param ledgain = 86.4e-9
+
+.include $ROOT/benches/prbs7.inc
+xdut avdd 0 inp inn outp outn iref rt0 rt1 ct0 ct1 iritia_rx
+.include $ROOT/cells/iritia_rx.spice
+.include $ROOT/benches/fixture.inc
+.include $ROOT/benches/trim.inc
+
+.control
+set num_threads=1
+save v(outp) v(outn)
+
+* one PRBS7 period to settle, two to measure (381 bits of 35.714 ns), and a
+* margin for the latency and phase search past the last bit
+tran 0.1n 13.8u 0 0.2n
+write eye.raw v(outp) v(outn)
+.endc
+.end

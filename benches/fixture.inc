@@ -1,0 +1,40 @@
+* Test fixture of the receive channel
+* Supply, reference, photodiode with the LED pole, code drives and sampling loads
+* around the channel. The including deck places the channel, sets .param iamb,
+* fled and ledgain, and defines the data source vdata on node data.
+
+* SUPPLY AND REFERENCE
+* The PWL copies of the DC values let a deck ramp the supply or step the ambient.
+vsupply avdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+iref avdd iref dc 5u
+rref avdd iref 10meg
+
+* PHOTODIODE
+* Cathode on avdd, anode on inp, 4 pF junction. Ambient and data are both
+* photocurrents into inp.
+cpd avdd inp 4p
+iambient avdd inp dc {iamb} pwl(0 {iamb} 1 {iamb})
+ipd avdd inp dc 0 ac 0
+
+* LED
+* First-order pole at fled, unity DC gain from v(data) to v(led); ledgain sets
+* the photocurrent per volt.
+rled data led 1k
+cled led 0 {1 / (6.283185307 * 1k * fled)}
+gled avdd inp led 0 {ledgain}
+
+* CODE PINS
+* Static CMOS levels through 1 kOhm; the trim include alters the DC values.
+vrt0 rt0_drive 0 dc 0
+vrt1 rt1_drive 0 dc 0
+vct0 ct0_drive 0 dc 0
+vct1 ct1_drive 0 dc 0
+rrt0 rt0_drive rt0 1k
+rrt1 rt1_drive rt1 1k
+rct0 ct0_drive ct0 1k
+rct1 ct1_drive ct1 1k
+
+* SAMPLING LOADS
+* 200 fF MIM on each output
+xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85

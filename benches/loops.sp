@@ -1,0 +1,113 @@
+* iritia loops bench: differential, common-mode and servo loop gains over all codes
+.param iamb = 0
+.param fled = 3e6
+.param ledgain = 1
+
+* CHANNEL WITH LOOP PROBES
+* The connections of iritia_rx, opened at three points by 0 V probes with a
+* current injector beside each (Middlebrook's double injection).
+xbias iref vbn vbp vcn vcp ibs avdd 0 iritia_bias
+xota gatep gaten outp outn cmc_ota vbn vbp vcn vcp avdd 0 iritia_ota
+xcmfb outp outn cmc vbn avdd 0 iritia_cmfb
+xtnetp inp outn rt0 rt1 ct0 ct1 0 iritia_tnet
+xtnetn inn outp rt0 rt1 ct0 ct1 0 iritia_tnet
+xservo outp outn sinkp inn ibs avdd 0 iritia_servo
+xcdummy inn avdd sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
+cw_inp inp 0 15f
+cw_inn inn 0 15f
+cw_outp outp 0 15f
+cw_outn outn 0 15f
+cw_dummy avdd 0 40f
+
+* differential: OTA gates from the input nodes
+vprobep gatep inp dc 0 ac 0
+vproben gaten inn dc 0 ac 0
+iinjectp 0 gatep dc 0 ac 0
+iinjectn 0 gaten dc 0 ac 0
+* common mode: OTA control input from the CMFB
+vprobec cmc_ota cmc dc 0 ac 0
+iinjectc 0 cmc_ota dc 0 ac 0
+* servo: photodiode input from the P sink
+vprobes inp sinkp dc 0 ac 0
+iinjects 0 inp dc 0 ac 0
+
+vdata data 0 dc 0
+.include $ROOT/benches/fixture.inc
+.include $ROOT/benches/trim.inc
+
+.control
+set num_threads=1
+save v(inp) v(inn) v(gatep) v(gaten) v(cmc) v(cmc_ota) v(sinkp) i(vprobep) i(vproben) i(vprobec) i(vprobes)
+
+foreach ctb1 0 1
+  foreach ctb0 0 1
+    foreach rtb1 0 1
+      foreach rtb0 0 1
+        alter @vct0[dc] = $trim_vdd * $ctb0
+        alter @vct1[dc] = $trim_vdd * $ctb1
+        alter @vrt0[dc] = $trim_vdd * $rtb0
+        alter @vrt1[dc] = $trim_vdd * $rtb1
+        let code = 2 * $rtb1 + $rtb0
+        set rt = $&code
+        let code = 2 * $ctb1 + $ctb0
+        set ct = $&code
+
+        * DIFFERENTIAL
+        alter @vprobep[acmag] = 1
+        alter @vproben[acmag] = 1
+        alter @vproben[acphase] = 180
+        ac dec 20 1k 10g
+        set voltage_run = $curplot
+        alter @vprobep[acmag] = 0
+        alter @vproben[acmag] = 0
+        alter @iinjectp[acmag] = 1
+        alter @iinjectn[acmag] = 1
+        alter @iinjectn[acphase] = 180
+        ac dec 20 1k 10g
+        set current_run = $curplot
+        alter @iinjectp[acmag] = 0
+        alter @iinjectn[acmag] = 0
+        let tv = -({$voltage_run}.v(inp) - {$voltage_run}.v(inn)) / ({$voltage_run}.v(gatep) - {$voltage_run}.v(gaten))
+        let ip = (i(vprobep) - i(vproben)) / 2
+        let ti = ip / (1 - ip)
+        let tloop = (tv * ti - 1) / (tv + ti + 2)
+        write loop_diff_rt{$rt}_ct{$ct}.raw tloop
+        destroy $voltage_run $current_run
+
+        * COMMON MODE
+        alter @vprobec[acmag] = 1
+        ac dec 20 1k 10g
+        set voltage_run = $curplot
+        alter @vprobec[acmag] = 0
+        alter @iinjectc[acmag] = 1
+        ac dec 20 1k 10g
+        set current_run = $curplot
+        alter @iinjectc[acmag] = 0
+        let tv = -{$voltage_run}.v(cmc) / {$voltage_run}.v(cmc_ota)
+        let ip = i(vprobec)
+        let ti = ip / (1 - ip)
+        let tloop = (tv * ti - 1) / (tv + ti + 2)
+        write loop_cm_rt{$rt}_ct{$ct}.raw tloop
+        destroy $voltage_run $current_run
+
+        * SERVO
+        alter @vprobes[acmag] = 1
+        ac dec 20 1 100meg
+        set voltage_run = $curplot
+        alter @vprobes[acmag] = 0
+        alter @iinjects[acmag] = 1
+        ac dec 20 1 100meg
+        set current_run = $curplot
+        alter @iinjects[acmag] = 0
+        let tv = -{$voltage_run}.v(sinkp) / {$voltage_run}.v(inp)
+        let ip = i(vprobes)
+        let ti = ip / (1 - ip)
+        let tloop = (tv * ti - 1) / (tv + ti + 2)
+        write loop_servo_rt{$rt}_ct{$ct}.raw tloop
+        destroy $voltage_run $current_run
+      end
+    end
+  end
+end
+.endc
+.end

@@ -1,0 +1,97 @@
+* RT and CT trim to the code whose zero is nearest the LED pole
+* A test copy of the T-network, driven at its input with the output held at 0 V. The
+* channel's code sources vrt0 vrt1 vct0 vct1 must exist in the including deck, and
+* the deck sets .param fled (LED pole) and gets vdd from the corner.
+
+xtrim trim_in trim_out trim_rt0 trim_rt1 trim_ct0 trim_ct1 0 iritia_tnet
+vtrim_in trim_in 0 dc 0 ac 1
+vtrim_out trim_out 0 dc 0
+vtrim_rt0 trim_rt0 0 dc 0
+vtrim_rt1 trim_rt1 0 dc 0
+vtrim_ct0 trim_ct0 0 dc 0
+vtrim_ct1 trim_ct1 0 dc 0
+
+* parameters made readable to the control section
+rtrim_fled trim_fled 0 {fled}
+vtrim_fled trim_fled 0 dc 0
+rtrim_vdd trim_vdd 0 {vdd}
+vtrim_vdd trim_vdd 0 dc 0
+
+.control
+set num_threads=1
+* Control variables, not vectors, carry the results: vectors live in the plot of
+* the analysis that made them and would be lost to the including deck.
+let trim_tmp = @rtrim_fled[resistance]
+set trim_fled = $&trim_tmp
+let trim_tmp = @rtrim_vdd[resistance]
+set trim_vdd = $&trim_tmp
+
+* RF1 and RF2 from one operating point, CT open
+alter @vtrim_in[dc] = 1
+op
+let trim_rsum = 1 / abs(i(vtrim_out))
+let trim_rf2 = v(xtrim.j) * trim_rsum
+let trim_rf1 = trim_rsum - trim_rf2
+let trim_rpar = trim_rf1 * trim_rf2 / trim_rsum
+set trim_rf1 = $&trim_rf1
+set trim_rf2 = $&trim_rf2
+set trim_rpar = $&trim_rpar
+alter @vtrim_in[dc] = 0
+
+* RT and CT of every peaking code from the junction voltage at the LED pole
+set trim_best = 1e9
+foreach ctb1 0 1
+  foreach ctb0 0 1
+    if $ctb1 + $ctb0 > 0
+      foreach rtb1 0 1
+        foreach rtb0 0 1
+          alter @vtrim_ct0[dc] = $trim_vdd * $ctb0
+          alter @vtrim_ct1[dc] = $trim_vdd * $ctb1
+          alter @vtrim_rt0[dc] = $trim_vdd * $rtb0
+          alter @vtrim_rt1[dc] = $trim_vdd * $rtb1
+          ac lin 1 $trim_fled $trim_fled
+          let vj = v(xtrim.j)
+          let zshunt = vj / ((1 - vj) / $trim_rf1 - vj / $trim_rf2)
+          let rshunt = real(zshunt)
+          let cshunt = -1 / (2 * pi * $trim_fled * imag(zshunt))
+          let fzero = 1 / (2 * pi * (rshunt + $trim_rpar) * cshunt)
+          let miss = abs(ln(fzero / $trim_fled))
+          if miss < $trim_best
+            let code = 2 * $rtb1 + $rtb0
+            set trim_rt = $&code
+            let code = 2 * $ctb1 + $ctb0
+            set trim_ct = $&code
+            set trim_best = $&miss
+            set trim_rtb0 = $rtb0
+            set trim_rtb1 = $rtb1
+            set trim_ctb0 = $ctb0
+            set trim_ctb1 = $ctb1
+            let fzero_mhz = fzero / 1e6
+            set trim_zero_mhz = $&fzero_mhz
+            let error_pct = 100 * (fzero / $trim_fled - 1)
+            set trim_error_pct = $&error_pct
+            let boost = (rshunt + $trim_rpar) / rshunt
+            set trim_boost = $&boost
+          end
+          destroy
+        end
+      end
+    end
+  end
+end
+alter @vtrim_ct0[dc] = 0
+alter @vtrim_ct1[dc] = 0
+alter @vtrim_rt0[dc] = 0
+alter @vtrim_rt1[dc] = 0
+
+* apply the choice to the channel
+alter @vrt0[dc] = $trim_vdd * $trim_rtb0
+alter @vrt1[dc] = $trim_vdd * $trim_rtb1
+alter @vct0[dc] = $trim_vdd * $trim_ctb0
+alter @vct1[dc] = $trim_vdd * $trim_ctb1
+echo "trim_rt_code = $trim_rt"
+echo "trim_ct_code = $trim_ct"
+echo "trim_zero_mhz = $trim_zero_mhz"
+echo "trim_zero_error_pct = $trim_error_pct"
+echo "trim_boost = $trim_boost"
+.endc

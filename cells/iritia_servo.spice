@@ -1,0 +1,118 @@
+.subckt iritia_servo outp outn snkp snkn ibs avdd avss
+
+* INPUT RESISTORS
+* The 2.4 MOhm resistors isolate the outputs and are the integrator's linear
+* transconductance. They carry no DC current, so their mismatch adds no offset.
+* Three segments each keep the poly plate capacitance off the outputs.
+* 800 kOhm segment, 0.35 um wide for the least plate capacitance
+xrinp1 outp rinp1 avss sky130_fd_pr__res_high_po w=0.35 l=802
+xrinp2 rinp1 rinp2 avss sky130_fd_pr__res_high_po w=0.35 l=802
+xrinp3 rinp2 sump avss sky130_fd_pr__res_high_po w=0.35 l=802
+xrinn1 outn rinn1 avss sky130_fd_pr__res_high_po w=0.35 l=802
+xrinn2 rinn1 rinn2 avss sky130_fd_pr__res_high_po w=0.35 l=802
+xrinn3 rinn2 sumn avss sky130_fd_pr__res_high_po w=0.35 l=802
+
+* INTEGRATING CAPACITORS
+* 20 pF with 2.4 MOhm puts the loop crossing near 2 kHz without ambient
+xcint sumn out sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* 20 pF matches the integrating side, so the output common mode cancels
+xcref sump avss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
+* INPUT PAIR
+* 1200 um2 each for 0.137 mV sigma of the pair, weak inversion at 0.5 uA
+xmpairn foldn sumn tail avss sky130_fd_pr__nfet_01v8 w=120 l=10 nf=12 ad=17.4 as=17.4 pd=134 ps=134
+xmpairp foldp sump tail avss sky130_fd_pr__nfet_01v8 w=120 l=10 nf=12 ad=17.4 as=17.4 pd=134 ps=134
+* 1 uA tail, gm/ID near 17 so that 0.15 V is enough at slow
+xmtail tail vbn avss avss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+
+* FOLDING RESISTORS
+* Resistor loads instead of PMOS sources, because a PMOS at 1 V threshold has no
+* headroom for strong inversion here. A mismatch dR/R refers to the input as
+* 1.5 x dR/R x ID/gm, so each is 2000 um2 (0.05% sigma, 0.04 mV at the input).
+xrtopn avdd foldn avss sky130_fd_pr__res_high_po w=1.1 l=1802
+xrtopp avdd foldp avss sky130_fd_pr__res_high_po w=1.1 l=1802
+
+* CASCODES
+* A cascode threshold shift moves its folding node and so the resistor current,
+* 0.09 mV at the input per mV. 256 um2 each keeps that to 0.05 mV sigma.
+xmcasn mirror vcp foldn avdd sky130_fd_pr__pfet_01v8 w=16 l=16 nf=2 ad=2.32 as=4.64 pd=18.3 ps=36.6
+xmcasp stage1 vcp foldp avdd sky130_fd_pr__pfet_01v8 w=16 l=16 nf=2 ad=2.32 as=4.64 pd=18.3 ps=36.6
+
+* DEGENERATED MIRROR
+* 1.2 MOhm sources divide the NMOS threshold mismatch by gm x R of about 7
+* 64 um2 each, 0.033 mV sigma at the input
+xmmird mirror mirror mirsd avss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmiro stage1 mirror mirso avss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 1.2 MOhm in 420 um2 for 0.1% sigma
+xrmird mirsd avss avss sky130_fd_pr__res_high_po w=0.35 l=1204
+xrmiro mirso avss avss sky130_fd_pr__res_high_po w=0.35 l=1204
+
+* CASCODE BIAS
+* Replica of the folding branch: 0.25 uA through 1.6 MOhm sets the folding
+* nodes 0.4 V under avdd at every corner.
+xrrep avdd rep avss sky130_fd_pr__res_high_po w=0.35 l=1605
+* same size as the cascodes
+xmrep vcp vcp rep avdd sky130_fd_pr__pfet_01v8 w=16 l=16 nf=2 ad=2.32 as=4.64 pd=18.3 ps=36.6
+* quarter of the tail
+xmrepsink vcp vbn avss avss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* OUTPUT STAGE
+* 1 uA in weak inversion for gm near 20 uS, so the second pole clears 1 MHz
+xmout out stage1 avdd avdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+* 1 uA, same density as the tail
+xmoutsink out vbn avss avss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+
+* COMPENSATION
+* 150 kOhm moves the right half plane zero past the second pole
+xrzero stage1 zero avss sky130_fd_pr__res_high_po w=0.35 l=150
+* 10 pF for about 200 kHz unity gain with gm of 12 uS
+xccomp zero out sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
+
+* BIAS
+* 1 uA from ibs, moderate inversion keeps ibs above 0.5 V
+xmbias ibs ibs avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 0.5 uA leg for the NMOS bias
+xmbiasn vbn ibs avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 0.5 uA, gm/ID near 17
+xmnbias vbn vbn avss avss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 1 uA leg for the N sink reference
+xmbiasr nref ibs avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* N SINK
+* The N sink stands at 1 uA and is not steered. The P sink covers offsets of
+* both signs, since they are tenths of a uA against its 1 uA.
+* replica of the N sink
+xmnref nref nref nrefs avss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrnref nrefs avss avss sky130_fd_pr__res_high_po w=0.35 l=301
+* 2 MOhm and 5 pF filter the reference noise above 16 kHz
+xrgaten nref gaten avss sky130_fd_pr__res_high_po w=0.35 l=2007
+xcgaten gaten avss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* 32 um2 for low flicker noise, weak inversion at 1 uA
+xmsnkn snkn gaten snkns avss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 300 kOhm for 0.24 pA/rtHz, 0.3 V drop at 1 uA
+xrsnkn snkns avss avss sky130_fd_pr__res_high_po w=0.35 l=301
+
+* P SINK
+* 270 kOhm and 20 pF filter the integrator noise above 30 kHz
+xrgatep out gatep avss sky130_fd_pr__res_high_po w=0.35 l=270
+xcgatep gatep avss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* weak inversion up to 21 uA keeps 0.2 V of drain headroom at slow
+xmsnkp snkp gatep snkps avss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=14.5 as=14.5 pd=112 ps=112
+* 27 kOhm for 0.78 pA/rtHz, 0.62 V at 21 uA at slow
+xrsnkp snkps avss avss sky130_fd_pr__res_high_po w=1.41 l=116
+
+* ESTIMATED WIRE LOADS
+* Estimates until the block is drawn, then removed. The MIM bottom plates are
+* taken as 2% of each capacitor. Those of xcref, xcgatep and xcgaten sit on avss.
+cwsump sump avss 5f
+cwsumn sumn avss 5f
+cwfoldn foldn avss 10f
+cwfoldp foldp avss 10f
+cwstage1 stage1 avss 10f
+cwout out avss 20f
+cwgatep gatep avss 10f
+cwsnkp snkp avss 10f
+cwsnkn snkn avss 10f
+cbpcint out avss 400f
+cbpccomp out avss 200f
+.ends iritia_servo

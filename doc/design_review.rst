@@ -1,0 +1,104 @@
+Design review of the plan
+=========================
+
+The plan was reviewed before design work by reviewers who had no part in it. They
+worked through concrete cases by hand (headroom, range, stability and start-up at
+the worst corner, the budgets) and reported only faults they could show. The plan
+carries every fix below. A second reading of the plan against the specification
+added cases 8 to 10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - At CT code 0 the plain 42 kOhm loop with gm 1.2 mS, 4.6 pF at the input and
+       0.35 pF at the output has Q 1.8 (31 degrees, 5 dB of transimpedance peaking
+       near 20 MHz that the LED pole hides from the ac bench). The trimmed code has
+       42 degrees.
+     - serious
+     - CF of about 0.1 pF from each output to its own input, input-pair gm held
+       between 1.0 and 1.5 mS at every corner.
+     - ``loops`` bench, row pm_diff, worst of all 16 codes at every corner and at 0
+       and 20 uA; ``ac`` bench figure ct0_peaking_db.
+   * - 2
+     - A transconductor into a capacitor has a DC gain near 300, so with the P sink
+       gate moving 0.7 V for 20 uA of ambient the output settles 2.3 mV off zero,
+       more than half the 86.4 nA eye, and the 0 V decision misreads one polarity.
+     - serious
+     - A Miller integrator after the transconductor, at least 80 dB from the output
+       to the sink gates, output span 0.4 to 1.3 V.
+     - ``offset`` bench, row offset with 30 mismatch samples at 0 and 20 uA; ``eye``
+       bench, rows eye, function_tt and function at 20 uA.
+   * - 3
+     - Servo input devices sized for 0.2 mV sigma (560 um2) put over 1 pF on each
+       output, against 0.35 pF for everything there, leaving 13 to 16 degrees of
+       margin and 9 to 11 dB of peaking.
+     - serious
+     - Each servo input fed through about 1 MOhm of res_high_po, 0.17 mV sigma
+       budgeted for the whole servo.
+     - ``loops`` bench with the servo attached (row pm_diff), ``offset`` bench (row
+       offset).
+   * - 4
+     - At start-up the sink gates rise about 1.1 V from avss. A weak-inversion pair
+       gives at most Gm times 70 mV, so slewing alone takes 1.5 to 3 ms against
+       1000 us.
+     - serious
+     - A transconductor with a linear range of at least 0.3 V, about 20 pF of
+       integrating capacitance, start-up budgeted as slew plus five time constants.
+     - ``startup`` bench, row startup at every corner, and the printed step_us of a
+       0 to 20 uA ambient step.
+   * - 5
+     - Referred to the 100 kHz gain, the boosted noise of resistors, OTA and both
+       sinks adds to 13.0 nA at typical and 15.2 nA at fast.
+     - serious
+     - CF of case 1 brings fast to 13.3 nA. The budget counts both sinks, and the N
+       sink, which never carries ambient, takes more degeneration.
+     - ``noise`` bench, row noise at every corner, with the five largest
+       contributors printed.
+   * - 6
+     - With boost 3.0 and the zero 8% below the LED pole peaking reaches 1.55 dB
+       at typical and 1.79 dB at slow. Binary CT steps miss the zero by 9.4% over
+       corners and by 14 to 20% over LED poles of 1.6 to 4.4 MHz.
+     - moderate
+     - Every RT code keeps the boost between 2.2 and 2.85, the table holds a zero
+       within 6% of 3 MHz at every corner, and the 1.6 to 4.4 MHz reach is stated.
+     - Every bench prints the trimmed code, its zero error and boost; rows bw and
+       peaking at every corner; the model's trim sweep (not built yet).
+   * - 7
+     - With RF1 + RF2 = 40 kOhm, low resistors at -40 C and the OTA's 1/gm leave
+       90.2 dBOhm against 90.
+     - moderate
+     - RF1 = RF2 = 21 kOhm, 90.6 dBOhm at that crossing.
+     - ``ac`` bench, row zt_mid at every corner; the crossing runs (not run yet).
+   * - 8
+     - The start-up figure took the last sample as the final value, so a servo
+       stuck at a rail, or one still slewing when the run ends, passed.
+     - serious
+     - The final value comes from an operating point at full supply and the same
+       ambient, the run lasts 2 ms, and the measurement fails when the output ends
+       outside either band.
+     - ``startup`` bench and its measurement tests (settled, ends outside, still
+       moving).
+   * - 9
+     - A model with one fixed pair of TIA poles matches at the 3 MHz code but is
+       over 50% wrong at the smallest CT code with a 4.4 MHz LED, because the T-
+       network is inside the loop and moves the closed-loop poles.
+     - moderate
+     - The model is written as the loop itself (gm, input and output capacitance,
+       CF and the T-network), and is compared with the transistors at LED poles of
+       1.6 and 4.4 MHz as well as 3 MHz.
+     - Model bench, row model_bw (not built yet).
+   * - 10
+     - The crossings left out fast transistors at 85 C and 1.7 V, and fast
+       transistors with high passives, where an 18% high sink resistor leaves the
+       P sink 0.11 V.
+     - moderate
+     - The crossings include ff at 85 C and 1.7 V with passives low and high, and
+       ss with low passives.
+     - Crossing runs (not run yet).

@@ -1,0 +1,162 @@
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import ac, eye, loops, noise, prbs, settle
+from .errors import MeasureError
+from .rawfile import RawFileError, read_plot
+
+LOOP_KINDS = ("diff", "cm", "servo")
+CONTRIBUTORS = 5
+
+
+def figure(name, value):
+    if isinstance(value, (int, np.integer)):
+        return f"{name} = {int(value)}"
+    return f"{name} = {value:.6g}"
+
+
+def post_ac(folder):
+    lines = []
+    pd = ac.differential(read_plot(folder / "ac_pd.raw"))
+    led = ac.differential(read_plot(folder / "ac_led.raw"))
+    ct0 = ac.differential(read_plot(folder / "ac_ct0.raw"))
+    zt = ac.magnitude_at(*pd, ac.MID_FREQUENCY, "ac_pd.raw")
+    lines.append(figure("zt_mid_dbohm", 20 * np.log10(zt)))
+    lines.append(figure("bw_mhz", ac.bandwidth(*led, "ac_led.raw") / 1e6))
+    lines.append(figure("peaking_db", ac.peaking_db(*led, "ac_led.raw")))
+    lines.append(figure("ct0_peaking_db", ac.peaking_db(*ct0, "ac_ct0.raw")))
+    return lines
+
+
+def post_noise(folder):
+    lines = []
+    spectrum = read_plot(folder / "noise_spectrum.raw")
+    total = read_plot(folder / "noise_total.raw")
+    zt = ac.magnitude_at(*ac.differential(read_plot(folder / "noise_zt.raw")), ac.MID_FREQUENCY, "noise_zt.raw")
+
+    output = noise.band_power(spectrum.scale, spectrum.vector("onoise_spectrum"), noise.BAND, spectrum.path.name)
+    lines.append(figure("in_rms_na", np.sqrt(output) / zt * 1e9))
+    inoise_total = total.vector("inoise_total")
+    if inoise_total.size != 1:
+        raise MeasureError(f"noise_total.raw: inoise_total has {inoise_total.size} values, expected one")
+    lines.append(figure("in_ngspice_na", float(inoise_total[0]) * 1e9))
+
+    ranking = noise.contributors(spectrum)
+    low, high = noise.BAND
+    lines.append(f"largest noise contributors, input-referred over {low / 1e3:g} kHz to {high / 1e6:g} MHz:")
+    for name, power in ranking[:CONTRIBUTORS]:
+        lines.append(f"  {np.sqrt(power) / zt * 1e9:8.3f} nA  {name}")
+    return lines
+
+
+def post_eye(folder):
+    lines = []
+    plot = read_plot(folder / "eye.raw")
+    time = plot.scale
+    signal = plot.vector("v(outp)") - plot.vector("v(outn)")
+    bit_time = 1 / prbs.BIT_RATE
+    result = eye.measure(time, signal, prbs.prbs7(), bit_time)
+    lines.append(figure("v_open_pct", result.opening_pct))
+    lines.append(figure("bit_errors", result.errors))
+    delay = (result.latency + result.phase) * bit_time
+    lines.append(f"sampling phase {result.phase:.3f} UI, latency {result.latency} bits, "
+                 f"{delay * 1e9:.1f} ns after the bit start")
+    return lines
+
+
+def post_startup(folder, step_start_us):
+    lines = []
+    if step_start_us is None:
+        raise MeasureError("startup needs --step-start-us")
+    op = read_plot(folder / "startup_op.raw")
+    outp = op.vector("v(outp)")
+    outn = op.vector("v(outn)")
+    if outp.size != 1 or outn.size != 1:
+        raise MeasureError("startup_op.raw: expected an operating point with one value per vector")
+    final_diff = float(outp[0] - outn[0])
+    final_cm = float(0.5 * (outp[0] + outn[0]))
+
+    ramp = read_plot(folder / "startup.raw")
+    settled = settle.settle_time(ramp.scale, ramp.vector("v(outp)"), ramp.vector("v(outn)"), final_diff, final_cm)
+    if settled is None:
+        raise MeasureError("startup.raw ends outside the 1 mV differential or 10 mV common-mode band of the operating point")
+
+    step = read_plot(folder / "step.raw")
+    start = step_start_us * 1e-6
+    stepped = settle.settle_time(step.scale, step.vector("v(outp)"), step.vector("v(outn)"), final_diff, final_cm, start)
+    lines.append(figure("settle_us", settled * 1e6))
+    if stepped is None:
+        lines.append("the ambient step did not settle within the bands before the end of step.raw")
+    else:
+        if stepped == start:
+            lines.append("the output stayed inside both bands through the ambient step")
+        lines.append(figure("step_us", (stepped - start) * 1e6))
+    return lines
+
+
+def post_loops(folder):
+    lines = []
+    codes = {}
+    worst = {}
+    for kind in LOOP_KINDS:
+        files = sorted(folder.glob(f"loop_{kind}_*.raw"))
+        if not files:
+            raise MeasureError(f"no loop_{kind}_*.raw files in {folder}")
+        codes[kind] = {re.sub(f"^loop_{kind}_", "", path.stem) for path in files}
+
+        results = []
+        for path in files:
+            plot = read_plot(path)
+            results.append((path.stem, loops.crossings(plot.scale, plot.vector("tloop"), path.name)))
+        margins = [(min(margin for _, margin in found), name) for name, found in results]
+        worst[kind] = min(margins, key=lambda item: item[0])
+        lines.append(figure(f"pm_{kind}_deg", worst[kind][0]))
+        if kind == "servo":
+            frequencies = [frequency for _, found in results for frequency, _ in found]
+            lines.append(figure("servo_fc_min_khz", min(frequencies) / 1e3))
+            lines.append(figure("servo_fc_max_khz", max(frequencies) / 1e3))
+
+    reference = codes[LOOP_KINDS[0]]
+    for kind in LOOP_KINDS[1:]:
+        if codes[kind] != reference:
+            missing = sorted(reference.symmetric_difference(codes[kind]))
+            raise MeasureError(f"loop files of {LOOP_KINDS[0]} and {kind} differ in codes: {', '.join(missing)}")
+    lines.append(f"worst codes over {len(reference)} files each: "
+                 + ", ".join(f"{kind} {name} ({margin:.1f} deg)" for kind, (margin, name) in worst.items()))
+    return lines
+
+
+BENCHES = {"ac": post_ac, "noise": post_noise, "eye": post_eye, "loops": post_loops}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.post", description="figures of one signoff bench")
+    parser.add_argument("bench", choices=["ac", "noise", "eye", "startup", "loops"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder, $SIGNOFF_DIR by default")
+    parser.add_argument("--step-start-us", type=float)
+    args = parser.parse_args(argv)
+    if not args.dir:
+        print(f"post {args.bench}: no run folder, set SIGNOFF_DIR or give --dir", file=sys.stderr)
+        return 2
+    folder = Path(args.dir)
+
+    # nothing is printed unless every figure of the bench was computed
+    try:
+        if args.bench == "startup":
+            lines = post_startup(folder, args.step_start_us)
+        else:
+            lines = BENCHES[args.bench](folder)
+    except (MeasureError, RawFileError, OSError) as error:
+        print(f"post {args.bench}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
