@@ -18,8 +18,9 @@ ipd avdd inp dc 0 ac 0
 
 * LED
 * First-order pole at fled, unity DC gain from v(data) to v(led); ledgain sets
-* the photocurrent per volt.
-rled data led 1k
+* the photocurrent per volt. The pole resistor is noiseless because it models
+* the light, not a part.
+rled data led 1k noisy=0
 cled led 0 {1 / (6.283185307 * 1k * fled)}
 gled avdd inp led 0 {ledgain}
 

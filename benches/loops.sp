@@ -53,17 +53,19 @@ foreach ctb1 0 1
         set ct = $&code
 
         * DIFFERENTIAL
+        * Swept from 100 kHz: below it the servo path through the same OTA inputs
+        * dominates and the loop is that of the servo, measured on its own below.
         alter @vprobep[acmag] = 1
         alter @vproben[acmag] = 1
         alter @vproben[acphase] = 180
-        ac dec 20 1k 10g
+        ac dec 20 100k 10g
         set voltage_run = $curplot
         alter @vprobep[acmag] = 0
         alter @vproben[acmag] = 0
         alter @iinjectp[acmag] = 1
         alter @iinjectn[acmag] = 1
         alter @iinjectn[acphase] = 180
-        ac dec 20 1k 10g
+        ac dec 20 100k 10g
         set current_run = $curplot
         alter @iinjectp[acmag] = 0
         alter @iinjectn[acmag] = 0

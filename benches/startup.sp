@@ -17,9 +17,9 @@ save v(outp) v(outn)
 op
 write startup_op.raw v(outp) v(outn)
 
-* 10 us ramp from a dead supply, every node starting at 0 V
+* 10 us ramp from the operating point of a dead supply
 alter @vsupply[pwl] = [ 0 0 10u $trim_vdd ]
-tran 0.2u 2m 0 2u uic
+tran 0.2u 2m 0 2u
 write startup.raw v(outp) v(outn)
 
 * ambient step of 0 to 20 uA in 1 us, from the no-ambient operating point

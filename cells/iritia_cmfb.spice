@@ -7,10 +7,10 @@ xrbot vcm avss avss sky130_fd_pr__res_high_po w=0.35 l=450
 
 * SENSE PAIRS
 * 5 uA each at the input-pair density, so the tails keep the same slow-corner headroom
-xsensep sense outp taila avss sky130_fd_pr__nfet_01v8 w=16.67 l=1 ad=4.834 as=4.834 pd=33.92 ps=33.92
-xrefa cmc vcm taila avss sky130_fd_pr__nfet_01v8 w=16.67 l=1 ad=4.834 as=4.834 pd=33.92 ps=33.92
-xsensen sense outn tailb avss sky130_fd_pr__nfet_01v8 w=16.67 l=1 ad=4.834 as=4.834 pd=33.92 ps=33.92
-xrefb cmc vcm tailb avss sky130_fd_pr__nfet_01v8 w=16.67 l=1 ad=4.834 as=4.834 pd=33.92 ps=33.92
+xsensep sense outp taila avss sky130_fd_pr__nfet_01v8 w=12.5 l=0.75 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xrefa cmc vcm taila avss sky130_fd_pr__nfet_01v8 w=12.5 l=0.75 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xsensen sense outn tailb avss sky130_fd_pr__nfet_01v8 w=12.5 l=0.75 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xrefb cmc vcm tailb avss sky130_fd_pr__nfet_01v8 w=12.5 l=0.75 ad=3.625 as=3.625 pd=25.58 ps=25.58
 
 * TAILS
 * 10 uA each, tail density of the amplifier

@@ -2,9 +2,9 @@
 
 * INPUT PAIR
 * gm/ID 21 at 60 uA gives 1.1 to 1.5 mS over corners with a Vgs low enough for the slow-corner tail.
-* The 1 um length and 200 um2 area keep flicker noise under the thermal floor at 1 MHz.
-xinp foldn inp tail avss sky130_fd_pr__nfet_01v8 w=200 l=1 nf=20 ad=30.45 as=30.45 pd=216.09 ps=216.09
-xinn foldp inn tail avss sky130_fd_pr__nfet_01v8 w=200 l=1 nf=20 ad=30.45 as=30.45 pd=216.09 ps=216.09
+* The 110 um2 area balances flicker noise against gate capacitance on the 4 pF input.
+xinp foldn inp tail avss sky130_fd_pr__nfet_01v8 w=150 l=0.75 nf=15 ad=23.2 as=23.2 pd=164.64 ps=164.64
+xinn foldp inn tail avss sky130_fd_pr__nfet_01v8 w=150 l=0.75 nf=15 ad=23.2 as=23.2 pd=164.64 ps=164.64
 
 * TAIL
 * 120 uA in weak inversion, so it stays saturated with 0.1 V at the slow corner
@@ -37,16 +37,16 @@ xcasn outn vcp foldn avdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=5 ad=2.088 as=2
 xcasp outp vcp foldp avdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=5 ad=2.088 as=2.088 pd=16.14 ps=16.14
 
 * OUTPUT SINKS
-* Four 5 uA units a side at gm/ID 6 and 4 um. The low gm keeps their noise small and the long
+* Four 5 uA units a side at gm/ID 4 and 8 um. The low gm keeps their noise small and the long
 * channel gives enough output resistance without an NMOS cascode.
-xsnkn1 outn vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xsnkn2 outn vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xsnkn3 outn vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xsnkn4 outn vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xsnkp1 outp vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xsnkp2 outp vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xsnkp3 outp vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xsnkp4 outp vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=4 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xsnkn1 outn vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xsnkn2 outn vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xsnkn3 outn vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xsnkn4 outn vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xsnkp1 outp vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xsnkp2 outp vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xsnkp3 outp vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xsnkp4 outp vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * ESTIMATED WIRE LOADS
 * Estimates until the block is drawn, removed when the layout is extracted.

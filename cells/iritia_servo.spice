@@ -82,13 +82,14 @@ xmbiasr nref ibs avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.
 * The N sink stands at 1 uA and is not steered. The P sink covers offsets of
 * both signs, since they are tenths of a uA against its 1 uA.
 * replica of the N sink
-xmnref nref nref nrefs avss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnref nref nref nrefs avss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrnref nrefs avss avss sky130_fd_pr__res_high_po w=0.35 l=301
 * 2 MOhm and 5 pF filter the reference noise above 16 kHz
 xrgaten nref gaten avss sky130_fd_pr__res_high_po w=0.35 l=2007
 xcgaten gaten avss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-* 32 um2 for low flicker noise, weak inversion at 1 uA
-xmsnkn snkn gaten snkns avss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Strong inversion keeps gm near 6 uS, so the channel noise stays small above a
+* few MHz, where the source capacitance shorts the degeneration.
+xmsnkn snkn gaten snkns avss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 300 kOhm for 0.24 pA/rtHz, 0.3 V drop at 1 uA
 xrsnkn snkns avss avss sky130_fd_pr__res_high_po w=0.35 l=301
 

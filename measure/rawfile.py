@@ -111,7 +111,9 @@ def _read_plot(path, content, start):
     points = _count(path, header, "no. points")
     if len(names) != variables:
         raise RawFileError(f"{path.name}: header lists {len(names)} variables but declares {variables}")
-    if len(set(names)) != len(names):
+    # An operating point has no scale, so ngspice writes its first vector twice.
+    scale_copy = len(names) > 1 and names[0] == names[1]
+    if len(set(names[1:] if scale_copy else names)) != len(names) - scale_copy:
         raise RawFileError(f"{path.name}: repeated variable names")
 
     flags = header["flags"].lower().split()
@@ -134,6 +136,8 @@ def _read_plot(path, content, start):
 
     data = {}
     for index, name in enumerate(names):
+        if scale_copy and index == 1:
+            continue
         column = table[:, index]
         if index == 0 and complex_data:
             column = column.real

@@ -60,6 +60,12 @@ def test_transient_and_op(rc_folder):
     assert op.vector("v(slow)").shape == (1,)
 
 
+def test_op_with_listed_vectors(rc_folder):
+    op = read_plot(rc_folder / "op_pair.raw")
+    assert op.vector("v(bias)")[0] == pytest.approx(0.7)
+    assert op.vector("v(slow)")[0] == pytest.approx(0.0, abs=1e-9)
+
+
 def test_several_plots(rc_folder):
     plots = read(rc_folder / "multi.raw")
     assert [plot.name for plot in plots] == ["AC Analysis", "Transient Analysis"]

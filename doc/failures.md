@@ -1,0 +1,23 @@
+# Design failures
+
+Each entry is a case where a block or bench did not work, with its cause and the fix.
+
+## Amplifier core
+
+- **CMFB saturated in the first cut, output common mode at 0.70 V.** The bias reference devices were narrower than the OTA devices they set, and ngspice picks the kit's model bin from the total width, so the narrow references fell into another bin and the mirror ratios were 7 to 10% off. Fixed by building the folding sources and output sinks as separate instances of the exact reference unit.
+- **OTA noise over budget with 100/0.5 um input devices.** Their flicker noise exceeded their thermal noise at 1 MHz. A 200 um2 pair cut the flicker but its gate capacitance raised the integrated figure, so the pair became 150/0.75 um with 8 um long output sinks.
+- **Eye open only 33% at typical with a 1.3 mS input pair and CF of 0.1 pF.** Above the T-network zero the feedback impedance rises by the boost, so the closed-loop TIA poles fall from about 25 MHz to about 16 MHz and the equalized response is 12 dB down at 14 MHz. Bandwidth (7.97 MHz) and peaking passed, which hid the cause. A hand model of the half circuit reproduced both figures. The fix raises the input pair towards 2.2 mS and lowers CF towards 0.075 pF, keeping 45 degrees at CT code 0.
+
+## Servo
+
+- **No headroom for a PMOS load stack.** Three strong-inversion PMOS devices needed 1.36 to 1.44 V of gate-source voltage with the kit's 1 V PMOS threshold. The first stage became a folded cascode with resistor loads.
+- **Offset sigma of 0.25 to 0.28 mV in the first mismatch run, worst sample 0.67 mV.** The cascode threshold moved the folding node and so the resistor current, about 0.09 mV at the input per mV. Larger cascodes (256 um2), mirror devices (64 um2) and input pair (1200 um2) brought the sigma to about 0.15 mV.
+- **Systematic offset of -0.115 mV at the fast corner.** The first stage had too little gain with 1 um cascodes. Longer cascodes brought it to -0.10 mV.
+- **N sink channel noise above a few MHz.** The source capacitance shorted the degeneration. The N sink and its replica became 1/16 um devices in strong inversion.
+
+## Benches
+
+- **Noise of 11 uA rms.** The bench's LED pole resistor made thermal noise that the LED transconductance turned into photocurrent. It models light, not a part, so it is noiseless now.
+- **Differential loop phase starting at -146 degrees.** Below about 10 kHz the servo path through the same OTA inputs dominates the loop seen there. The differential sweep starts at 100 kHz, and the servo loop is measured on its own at the P sink.
+- **Start-up run without a sample at t = 0.** ngspice with `uic` writes its first point at 2 ns. The ramp now starts from the operating point of a dead supply, which gives the same initial state and a sample at t = 0.
+- **Operating-point raw file rejected for a repeated name.** ngspice writes the first vector of a plot without a scale twice. The reader now accepts exactly that copy and still rejects any other repeat.
