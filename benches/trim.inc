@@ -36,6 +36,7 @@ let trim_rpar = trim_rf1 * trim_rf2 / trim_rsum
 set trim_rf1 = $&trim_rf1
 set trim_rf2 = $&trim_rf2
 set trim_rpar = $&trim_rpar
+echo "trim RF1 $&trim_rf1 Ohm, RF2 $&trim_rf2 Ohm"
 alter @vtrim_in[dc] = 0
 
 * RT and CT of every peaking code from the junction voltage at the LED pole
@@ -56,6 +57,9 @@ foreach ctb1 0 1
           let cshunt = -1 / (2 * pi * $trim_fled * imag(zshunt))
           let fzero = 1 / (2 * pi * (rshunt + $trim_rpar) * cshunt)
           let miss = abs(ln(fzero / $trim_fled))
+          let fzero_mhz = fzero / 1e6
+          let boost = (rshunt + $trim_rpar) / rshunt
+          echo "trim code rt $rtb1$rtb0 ct $ctb1$ctb0: RT $&rshunt Ohm, CT $&cshunt F, zero $&fzero_mhz MHz, boost $&boost"
           if miss < $trim_best
             let code = 2 * $rtb1 + $rtb0
             set trim_rt = $&code
@@ -66,11 +70,9 @@ foreach ctb1 0 1
             set trim_rtb1 = $rtb1
             set trim_ctb0 = $ctb0
             set trim_ctb1 = $ctb1
-            let fzero_mhz = fzero / 1e6
             set trim_zero_mhz = $&fzero_mhz
             let error_pct = 100 * (fzero / $trim_fled - 1)
             set trim_error_pct = $&error_pct
-            let boost = (rshunt + $trim_rpar) / rshunt
             set trim_boost = $&boost
           end
           destroy
