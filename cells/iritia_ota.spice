@@ -1,60 +1,111 @@
 .subckt iritia_ota inp inn outp outn cmc vbn vbp vcn vcp avdd avss
 
 * INPUT PAIR
-* gm/ID 21 at 60 uA gives 1.1 to 1.5 mS over corners with a Vgs low enough for the slow-corner tail.
-* The 110 um2 area balances flicker noise against gate capacitance on the 4 pF input.
-xinp foldn inp tail avss sky130_fd_pr__nfet_01v8 w=150 l=0.75 nf=15 ad=23.2 as=23.2 pd=164.64 ps=164.64
-xinn foldp inn tail avss sky130_fd_pr__nfet_01v8 w=150 l=0.75 nf=15 ad=23.2 as=23.2 pd=164.64 ps=164.64
+* About 97 uA each at gm/ID 22, 2.2 mS at tt and 1.9 to 2.6 mS over the corners.
+* L=0.25 keeps gm/gds near 70, so the folding node does not steal the signal
+* current from the cascodes, at a gate load of about 0.2 pF on the 4.8 pF input.
+xinp foldn inp tail avss sky130_fd_pr__nfet_01v8 w=200 l=0.25 nf=20 ad=30.45 as=30.45 pd=216.1 ps=216.1
+xinn foldp inn tail avss sky130_fd_pr__nfet_01v8 w=200 l=0.25 nf=20 ad=30.45 as=30.45 pd=216.1 ps=216.1
 
 * TAIL
-* 120 uA in weak inversion, so it stays saturated with 0.1 V at the slow corner
-xtail tail vbn avss avss sky130_fd_pr__nfet_01v8 w=288 l=1 nf=24 ad=43.5 as=43.5 pd=307.25 ps=307.25
+* 38 fingers of the bias reference device, 194 uA in weak inversion
+xtail tail vbn avss avss sky130_fd_pr__nfet_01v8 w=456 l=1 nf=38 ad=67.86 as=67.86 pd=479.3 ps=479.3
 
 * FOLDING SOURCES
-* Seven 10 uA units a side at gm/ID 6 for low noise. The kit bins on total width, so the units are
-* separate instances of the bias reference device to keep the mirror ratio exact.
-xsrcn1 foldn vbp avdd avdd sky130_fd_pr__pfet_01v8 w=2.8 l=1 nf=2 ad=0.609 as=0.609 pd=5.07 ps=5.07
-xsrcn2 foldn vbp avdd avdd sky130_fd_pr__pfet_01v8 w=2.8 l=1 nf=2 ad=0.609 as=0.609 pd=5.07 ps=5.07
-xsrcn3 foldn vbp avdd avdd sky130_fd_pr__pfet_01v8 w=2.8 l=1 nf=2 ad=0.609 as=0.609 pd=5.07 ps=5.07
-xsrcn4 foldn vbp avdd avdd sky130_fd_pr__pfet_01v8 w=2.8 l=1 nf=2 ad=0.609 as=0.609 pd=5.07 ps=5.07
-xsrcn5 foldn vbp avdd avdd sky130_fd_pr__pfet_01v8 w=2.8 l=1 nf=2 ad=0.609 as=0.609 pd=5.07 ps=5.07
-xsrcn6 foldn vbp avdd avdd sky130_fd_pr__pfet_01v8 w=2.8 l=1 nf=2 ad=0.609 as=0.609 pd=5.07 ps=5.07
-xsrcn7 foldn vbp avdd avdd sky130_fd_pr__pfet_01v8 w=2.8 l=1 nf=2 ad=0.609 as=0.609 pd=5.07 ps=5.07
-xsrcp1 foldp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=2.8 l=1 nf=2 ad=0.609 as=0.609 pd=5.07 ps=5.07
-xsrcp2 foldp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=2.8 l=1 nf=2 ad=0.609 as=0.609 pd=5.07 ps=5.07
-xsrcp3 foldp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=2.8 l=1 nf=2 ad=0.609 as=0.609 pd=5.07 ps=5.07
-xsrcp4 foldp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=2.8 l=1 nf=2 ad=0.609 as=0.609 pd=5.07 ps=5.07
-xsrcp5 foldp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=2.8 l=1 nf=2 ad=0.609 as=0.609 pd=5.07 ps=5.07
-xsrcp6 foldp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=2.8 l=1 nf=2 ad=0.609 as=0.609 pd=5.07 ps=5.07
-xsrcp7 foldp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=2.8 l=1 nf=2 ad=0.609 as=0.609 pd=5.07 ps=5.07
-* common-mode share, one unit a side
-xcmcn foldn cmc avdd avdd sky130_fd_pr__pfet_01v8 w=2.8 l=1 nf=2 ad=0.609 as=0.609 pd=5.07 ps=5.07
-xcmcp foldp cmc avdd avdd sky130_fd_pr__pfet_01v8 w=2.8 l=1 nf=2 ad=0.609 as=0.609 pd=5.07 ps=5.07
+* 22 units a side of the 5 uA reference device at gm/ID 6. The kit bins on total
+* width, so the mirror is built from separate instances of that device.
+xsrcn1 foldn vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsrcn2 foldn vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsrcn3 foldn vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsrcn4 foldn vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsrcn5 foldn vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsrcn6 foldn vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsrcn7 foldn vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsrcn8 foldn vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsrcn9 foldn vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsrcn10 foldn vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsrcn11 foldn vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsrcn12 foldn vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsrcn13 foldn vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsrcn14 foldn vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsrcn15 foldn vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsrcn16 foldn vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsrcn17 foldn vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsrcn18 foldn vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsrcn19 foldn vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsrcn20 foldn vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsrcn21 foldn vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsrcn22 foldn vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsrcp1 foldp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsrcp2 foldp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsrcp3 foldp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsrcp4 foldp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsrcp5 foldp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsrcp6 foldp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsrcp7 foldp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsrcp8 foldp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsrcp9 foldp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsrcp10 foldp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsrcp11 foldp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsrcp12 foldp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsrcp13 foldp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsrcp14 foldp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsrcp15 foldp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsrcp16 foldp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsrcp17 foldp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsrcp18 foldp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsrcp19 foldp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsrcp20 foldp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsrcp21 foldp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsrcp22 foldp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+* common-mode share, about 3 uA per unit at balance
+xcmcn1 foldn cmc avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xcmcn2 foldn cmc avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xcmcn3 foldn cmc avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xcmcn4 foldn cmc avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xcmcp1 foldp cmc avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xcmcp2 foldp cmc avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xcmcp3 foldp cmc avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xcmcp4 foldp cmc avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 
 * CASCODES
-* minimum length for a small folding-node capacitance and the lowest Vsg at the slow corner
-xcasn outn vcp foldn avdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=5 ad=2.088 as=2.088 pd=16.14 ps=16.14
-xcasp outp vcp foldp avdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=5 ad=2.088 as=2.088 pd=16.14 ps=16.14
+* 25 uA a side in three units of the bias cascode device. Minimum length and a low
+* density give gm/ID near 16, which puts the folding-node pole near 0.5 GHz.
+xcasn1 outn vcp foldn avdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=5 ad=2.088 as=2.088 pd=16.14 ps=16.14
+xcasn2 outn vcp foldn avdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=5 ad=2.088 as=2.088 pd=16.14 ps=16.14
+xcasn3 outn vcp foldn avdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=5 ad=2.088 as=2.088 pd=16.14 ps=16.14
+xcasp1 outp vcp foldp avdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=5 ad=2.088 as=2.088 pd=16.14 ps=16.14
+xcasp2 outp vcp foldp avdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=5 ad=2.088 as=2.088 pd=16.14 ps=16.14
+xcasp3 outp vcp foldp avdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=5 ad=2.088 as=2.088 pd=16.14 ps=16.14
 
 * OUTPUT SINKS
-* Four 5 uA units a side at gm/ID 4 and 8 um. The low gm keeps their noise small and the long
-* channel gives enough output resistance without an NMOS cascode.
+* Five 5 uA units a side. The sink current must exceed the 20 uA ambient plus the
+* servo N sink, otherwise a saturated input cannot pull its output down and the
+* channel can settle with the servo stuck off.
 xsnkn1 outn vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xsnkn2 outn vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xsnkn3 outn vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xsnkn4 outn vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xsnkn5 outn vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xsnkp1 outp vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xsnkp2 outp vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xsnkp3 outp vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xsnkp4 outp vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xsnkp5 outp vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
+
+* OUTPUT LOAD
+* About 130 kOhm across the outputs lowers the differential output resistance, so
+* the output pole moves up and the plain 42 kOhm loop of CT code 0 gains about
+* 10 deg of phase margin. The common mode is not loaded.
+xrout outp outn avss sky130_fd_pr__res_high_po w=0.35 l=140
 
 * ESTIMATED WIRE LOADS
 * Estimates until the block is drawn, removed when the layout is extracted.
-cwfoldn foldn avss 8f
-cwfoldp foldp avss 8f
+cwfoldn foldn avss 12f
+cwfoldp foldp avss 12f
 cwoutn outn avss 15f
 cwoutp outp avss 15f
 cwinp inp avss 10f
 cwinn inn avss 10f
-cwtail tail avss 10f
+cwtail tail avss 12f
 .ends iritia_ota

@@ -4,8 +4,8 @@
 * 21 kOhm each, 90 um of 1.41 um poly; the pair sets the 92.5 dBOhm mid-band gain
 xrf1 in j avss sky130_fd_pr__res_high_po w=1.41 l=90
 xrf2 j out avss sky130_fd_pr__res_high_po w=1.41 l=90
-* 0.1 pF damps the plain 42 kOhm loop of CT code 0; bottom plate on the driven output
-xcf in out sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* 0.05 pF damps the plain 42 kOhm loop of CT code 0; bottom plate on the driven output
+xcf in out sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
 
 * CT SEGMENTS
 * Top plates sit on J so the plate parasitic hangs on the switched node, where an

@@ -18,7 +18,7 @@ def test_plots_are_written(tmp_path):
     run_ngspice("eye_twopole.sp", run)
 
     out = tmp_path / "plots"
-    subprocess.run([sys.executable, str(ROOT / "tools" / "plots.py"), str(run), str(out)], check=True)
+    subprocess.run([sys.executable, str(ROOT / "tools" / "plots.py"), str(run), str(run), str(out)], check=True)
     for name in ("ac_response.png", "eye.png"):
         size = (out / name).stat().st_size
         assert 5_000 < size < 100_000

@@ -66,12 +66,13 @@ def plot_eye(run, out):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", type=Path)
+    parser.add_argument("ac_run", type=Path, help="run folder of the ac bench")
+    parser.add_argument("eye_run", type=Path, help="run folder of the eye bench")
     parser.add_argument("out", type=Path)
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
-    plot_ac(args.run, args.out)
-    plot_eye(args.run, args.out)
+    plot_ac(args.ac_run, args.out)
+    plot_eye(args.eye_run, args.out)
     return 0
 
 
