@@ -22,8 +22,10 @@ added cases 8 to 10.
        near 20 MHz that the LED pole hides from the ac bench). The trimmed code has
        42 degrees.
      - serious
-     - CF of about 0.1 pF from each output to its own input, input-pair gm held
-       between 1.0 and 1.5 mS at every corner.
+     - CF from each output to its own input, input-pair gm held in a window. The
+       plan set 0.1 pF and 1.0 to 1.5 mS, which left the 28 Mb/s eye at 33%. As
+       built the pair gives 1.9 to 2.6 mS, CF is 0.048 pF, and 128 kOhm across
+       the outputs restores the margin at CT code 0.
      - ``loops`` bench, row pm_diff, worst of all 16 codes at every corner and at 0
        and 20 uA; ``ac`` bench figure ct0_peaking_db.
    * - 2
@@ -68,14 +70,17 @@ added cases 8 to 10.
      - moderate
      - Every RT code keeps the boost between 2.2 and 2.85, the table holds a zero
        within 6% of 3 MHz at every corner, and the 1.6 to 4.4 MHz reach is stated.
-     - Every bench prints the trimmed code, its zero error and boost; rows bw and
-       peaking at every corner; the model's trim sweep (not built yet).
+     - Every bench prints the trimmed code, its zero error and boost; rows bw,
+       peaking and trim_zero at every corner; the crossing runs, where the table
+       misses by 6.6 to 9.7% and the over-equalized crossings lose the eye (listed
+       as open); the model's trim sweep (not built yet).
    * - 7
      - With RF1 + RF2 = 40 kOhm, low resistors at -40 C and the OTA's 1/gm leave
        90.2 dBOhm against 90.
      - moderate
      - RF1 = RF2 = 21 kOhm, 90.6 dBOhm at that crossing.
-     - ``ac`` bench, row zt_mid at every corner; the crossing runs (not run yet).
+     - ``ac`` bench, row zt_mid at every corner; the crossing runs, where res low
+       and cold gives 90.69 dBOhm (cold_rlow) and 90.63 dBOhm (slow_rclow).
    * - 8
      - The start-up figure took the last sample as the final value, so a servo
        stuck at a rail, or one still slewing when the run ends, passed.
@@ -101,4 +106,6 @@ added cases 8 to 10.
      - moderate
      - The crossings include ff at 85 C and 1.7 V with passives low and high, and
        ss with low passives.
-     - Crossing runs (not run yet).
+     - Crossing runs (``make crossings``). At ff, 85 C, 1.7 V with high passives
+       the P sink still carries 21 uA and the transimpedance spread from 0 to
+       20 uA is 0.20 dB.

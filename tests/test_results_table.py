@@ -1,0 +1,28 @@
+import sys
+
+import pytest
+from conftest import ROOT
+
+sys.path.insert(0, str(ROOT / "tools"))
+from results_table import table, worst  # noqa: E402
+
+
+@pytest.mark.parametrize("values", [[3.0, 7.0], [7.0, 3.0]])
+def test_worst_follows_the_bound(values):
+    assert worst(values, {"min": 1}) == 3.0
+    assert worst(values, {"max": 10}) == 7.0
+    assert worst(values, {"min": 2, "max": 6}) == 7.0
+    assert worst([-5.5, 4.0], {"min": -6, "max": 6}) == -5.5
+
+
+def test_table_per_corner(tmp_path):
+    config = tmp_path / "rows.toml"
+    config.write_text('[[spec]]\nname = "gain"\nmin = 90\nunit = "dB"\n'
+                      '[[spec]]\nname = "idd"\nmax = 300\ncorners = ["tt"]\n')
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\n"
+                      "gain,tt iamb=0,92,dB,schematic\ngain,tt iamb=2e-05,91,dB,schematic\n"
+                      "gain,slow,95,dB,schematic\nidd,tt,280,uA,schematic\n")
+    lines = table(config, values).splitlines()
+    assert lines[2] == "| gain | >= 90 | 91 | 95 | not measured | dB |"
+    assert lines[3] == "| idd | <= 300 | 280 | not held here | not held here |  |"

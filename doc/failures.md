@@ -6,7 +6,12 @@ Each entry is a case where a block or bench did not work, with its cause and the
 
 - **CMFB saturated in the first cut, output common mode at 0.70 V.** The bias reference devices were narrower than the OTA devices they set, and ngspice picks the kit's model bin from the total width, so the narrow references fell into another bin and the mirror ratios were 7 to 10% off. Fixed by building the folding sources and output sinks as separate instances of the exact reference unit.
 - **OTA noise over budget with 100/0.5 um input devices.** Their flicker noise exceeded their thermal noise at 1 MHz. A 200 um2 pair cut the flicker but its gate capacitance raised the integrated figure, so the pair became 150/0.75 um with 8 um long output sinks.
-- **Eye open only 33% at typical with a 1.3 mS input pair and CF of 0.1 pF.** Above the T-network zero the feedback impedance rises by the boost, so the closed-loop TIA poles fall from about 25 MHz to about 16 MHz and the equalized response is 12 dB down at 14 MHz. Bandwidth (7.97 MHz) and peaking passed, which hid the cause. A hand model of the half circuit reproduced both figures. The fix raises the input pair towards 2.2 mS and lowers CF towards 0.075 pF, keeping 45 degrees at CT code 0.
+- **Eye open only 33% at typical with a 1.3 mS input pair and CF of 0.1 pF.** Above the T-network zero the feedback impedance rises by the boost, so the closed-loop TIA poles fall from about 25 MHz to about 16 MHz and the equalized response is 12 dB down at 14 MHz. Bandwidth (7.97 MHz) and peaking passed, which hid the cause. A hand model of the half circuit reproduced both figures. The input pair now carries 97 uA for 2.2 mS at typical (1.9 to 2.6 mS over the corners), and CF is 0.048 pF.
+- **43.5 degrees at CT code 0 with 2.3 mS and CF of 0.075 pF.** Parasitic lag in the real T-network and loads took about 9 degrees more than the hand model, and raising the folding-node pole gained only 2. A 128 kOhm res_high_po across the outputs lowers the differential output resistance, moves the output pole up and adds about 10 degrees, which let CF shrink to 0.048 pF.
+- **Slow eye at 42 to 49% with any CF that kept 45 degrees at CT code 0.** The slow corner trims to the highest boost and the TIA limited the bandwidth there. The output resistor and the smaller CF fixed it together. More tail current gained almost nothing.
+- **Fast bandwidth of 6.95 MHz with a 90 kOhm output resistor.** Its low value at the fast corner over-damped the loop. 128 kOhm holds both the fast bandwidth and the slow phase margin.
+- **Channel stuck with the servo off in the slow eye bench, inp at 2.04 V.** With 15 uA output sinks a side, the side that carries the 20 uA ambient through RF could not pull its output down, so the servo saw no error to act on. The output sinks carry 25 uA a side now.
+- **Output common mode 57 mV low.** The CMFB had too little gain with tiny sense devices and an unbalanced common-mode share. Four share units a side and 5/0.25 um sense devices brought it to 18 mV low at typical.
 
 ## Servo
 
