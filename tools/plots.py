@@ -16,7 +16,7 @@ from measure import ac, eye, prbs  # noqa: E402
 from measure.rawfile import read_plot  # noqa: E402
 
 SIZE = (6, 3.6)
-DPI = 90
+DPI = 72
 
 
 def plot_ac(run, out):
