@@ -21,6 +21,7 @@ unit:
 	python3 -m pytest -q tests
 
 test: unit
+	@echo "open items (signoff/pending):"; cat signoff/pending
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 prbs:

@@ -1,8 +1,3 @@
-* Test fixture of the receive channel
-* Supply, reference, photodiode with the LED pole, code drives and sampling loads
-* around the channel. The including deck places the channel, sets .param iamb,
-* fled and ledgain, and defines the data source vdata on node data.
-
 * SUPPLY AND REFERENCE
 * The PWL copies of the DC values let a deck ramp the supply or step the ambient.
 vsupply avdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
@@ -18,7 +13,8 @@ ipd avdd inp dc 0 ac 0
 
 * LED
 * First-order pole at fled, unity DC gain from v(data) to v(led); ledgain sets
-* the photocurrent per volt. The pole resistor is noiseless because it models
+* the photocurrent per volt. The including deck drives node data and sets iamb,
+* fled and ledgain. The pole resistor is noiseless because it models
 * the light, not a part.
 rled data led 1k noisy=0
 cled led 0 {1 / (6.283185307 * 1k * fled)}

@@ -1,8 +1,7 @@
-* RT and CT trim to the code whose zero is nearest the LED pole
-* A test copy of the T-network, driven at its input with the output held at 0 V. The
-* channel's code sources vrt0 vrt1 vct0 vct1 must exist in the including deck, and
-* the deck sets .param fled (LED pole) and gets vdd from the corner.
-
+* TEST COPY
+* Driven at its input with the output held at 0 V. The trim picks the code whose
+* zero is nearest the LED pole fled in log frequency and sets the channel's code
+* sources vrt0 vrt1 vct0 vct1, which the including deck must have.
 xtrim trim_in trim_out trim_rt0 trim_rt1 trim_ct0 trim_ct1 0 iritia_tnet
 vtrim_in trim_in 0 dc 0 ac 1
 vtrim_out trim_out 0 dc 0
