@@ -47,7 +47,7 @@ Worst figure of each row at each corner, all from the schematic with estimated w
 | servo_corner_low | >= 1 | 1.721 | 1.611 | 1.832 | kHz |
 | servo_corner_high | <= 8 | 3.834 | 3.273 | 4.581 | kHz |
 
-The thinnest margins are the slow corner's eye (50.7%), the slow corner's differential phase margin (46.8 deg, at CT code 0) and the fast corner's bandwidth (7.13 MHz). The stretch rows for 10 nA of noise and for 50 uA of ambient light are missed (printed, not gated). At 50 uA the P sink cannot follow, since its 27 kOhm of degeneration would drop 1.4 V at 51 uA, more than the 0.8 V at the input.
+The thinnest margins are the slow corner's eye (50.7%), the slow corner's differential phase margin (46.8 deg, at CT code 0) and the fast corner's bandwidth (7.13 MHz). The stretch rows are printed and gate nothing. Noise of 10 nA is met at typical only, and the 50 uA ambient spread is met at typical only. At 50 uA the P sink cannot follow, since its 27 kOhm of degeneration would drop 1.4 V at 51 uA, more than the 0.8 V at the input.
 
 ![Equalized response and CT code 0](doc/plots/ac_response.png)
 
