@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a case where a block or bench did not work, with its cause and the fix.
+Each entry is a case where a block or bench did not work, with its cause and the fix. The figures come from the design as it stood then. Channel figures are from `make sim BENCH=... CORNER=...` runs of the project's benches, and block figures from decks that simulated one block with ideal parts around it, outside the repository.
 
 ## Amplifier core
 
