@@ -23,9 +23,11 @@ added cases 8 to 10.
        42 degrees.
      - serious
      - CF from each output to its own input, input-pair gm held in a window. The
-       plan set 0.1 pF and 1.0 to 1.5 mS, which left the 28 Mb/s eye at 33%. As
-       built the pair gives 1.9 to 2.6 mS, CF is 0.048 pF, and 128 kOhm across
-       the outputs restores the margin at CT code 0.
+       plan set 0.1 pF and 1.0 to 1.5 mS, which left the 28 Mb/s eye at 33% in the
+       first cut's eye bench at typical. As built the pair gives 1.9 to 2.6 mS,
+       CF is 0.048 pF, and 128 kOhm across the outputs restores the margin at CT
+       code 0 (46.8 degrees worst, slow, in the sign-off run of 2026-12-21 19:50
+       UTC).
      - ``loops`` bench, row pm_diff, worst of all 16 codes at every corner and at 0
        and 20 uA; ``ac`` bench figure ct0_peaking_db.
    * - 2

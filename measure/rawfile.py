@@ -112,7 +112,7 @@ def _read_plot(path, content, start):
     if len(names) != variables:
         raise RawFileError(f"{path.name}: header lists {len(names)} variables but declares {variables}")
     # An operating point has no scale, so ngspice writes its first vector twice.
-    scale_copy = len(names) > 1 and names[0] == names[1]
+    scale_copy = points == 1 and len(names) > 1 and names[0] == names[1]
     if len(set(names[1:] if scale_copy else names)) != len(names) - scale_copy:
         raise RawFileError(f"{path.name}: repeated variable names")
 

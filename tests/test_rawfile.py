@@ -4,6 +4,7 @@ from conftest import run_ngspice, run_post
 
 from measure import ac
 from measure.rawfile import RawFileError, read, read_plot
+from rawwriter import write_raw
 
 CORNER = 1e6
 RESISTANCE = 10e3
@@ -64,6 +65,13 @@ def test_op_with_listed_vectors(rc_folder):
     op = read_plot(rc_folder / "op_pair.raw")
     assert op.vector("v(bias)")[0] == pytest.approx(0.7)
     assert op.vector("v(slow)")[0] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_repeated_scale_of_a_sweep_fails(tmp_path):
+    time = np.linspace(0, 1e-6, 5)
+    write_raw(tmp_path / "twice.raw", "Transient Analysis", ["time", "time", "v(out)"], [time, time, time])
+    with pytest.raises(RawFileError, match="repeated"):
+        read_plot(tmp_path / "twice.raw")
 
 
 def test_several_plots(rc_folder):

@@ -135,4 +135,4 @@ The T-network equalizer comes from a single-ended TIA in 0.35 um CMOS with a cas
 - RT and CT are binary segments of res_high_po and MIM switched by code pins instead of triode devices. The trim is then repeatable, and the switches sit at 0 V with the full supply on their gates.
 - A servo removes up to 20 uA of ambient photocurrent and the output offset of either sign.
 - The mid-band gain is RF1 + RF2 = 42 kOhm (92.5 dBOhm) with no main amplifier or CTLE after the TIA.
-- The input pair runs at 2.2 mS instead of the plan's 1.0 to 1.5 mS. With the boost, the feedback impedance above the zero is 2.2 to 2.8 times RF, which pulls the closed-loop TIA poles down, and the plan's gm left the 28 Mb/s eye at 33%. CF is 0.048 pF, and 128 kOhm across the outputs keeps the phase margin at CT code 0.
+- The input pair runs at 2.2 mS instead of the plan's 1.0 to 1.5 mS. With the boost, the feedback impedance above the zero is 2.2 to 2.8 times RF, which pulls the closed-loop TIA poles down, and the plan's gm left the 28 Mb/s eye at 33% (`make sim BENCH=eye CORNER=tt` on the first cut). CF is 0.048 pF, and 128 kOhm across the outputs keeps the phase margin at CT code 0.

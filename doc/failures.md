@@ -24,5 +24,5 @@ Each entry is a case where a block or bench did not work, with its cause and the
 
 - **Noise of 11 uA rms.** The bench's LED pole resistor made thermal noise that the LED transconductance turned into photocurrent. It models light, not a part, so it is noiseless now.
 - **Differential loop phase starting at -146 degrees.** Below about 10 kHz the servo path through the same OTA inputs dominates the loop seen there. The differential sweep starts at 100 kHz, and the servo loop is measured on its own at the P sink.
-- **Start-up run without a sample at t = 0.** ngspice with `uic` writes its first point at 2 ns. The ramp now starts from the operating point of a dead supply, which gives the same initial state and a sample at t = 0.
+- **Start-up run without a sample at t = 0.** ngspice with `uic` writes its first point at 2 ns. The ramp now starts from the operating point of a dead supply, which gives a sample at t = 0. Note that this state is not all zeros: the ambient photocurrent and the bench reference still flow, and leave the outputs at 0.42 and 0.50 V at typical.
 - **Operating-point raw file rejected for a repeated name.** ngspice writes the first vector of a plot without a scale twice. The reader now accepts exactly that copy and still rejects any other repeat.
