@@ -6,7 +6,7 @@ CORNER ?= tt
 
 export PYTHONPATH := $(CURDIR)/.pydeps:$(CURDIR)
 
-.PHONY: gmid sim signoff test unit prbs plots crossings clean
+.PHONY: gmid sim signoff test unit layout prbs plots crossings headroom clean
 
 gmid:
 	python3 tools/gmid.py --out build/gmid
@@ -20,28 +20,34 @@ signoff:
 unit:
 	python3 -m pytest -q tests
 
-test: unit
+test: unit layout
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+layout:
+	python3 layout/iritia_core.py build/gds/iritia_core.gds
 
 prbs:
 	python3 tools/prbs_pwl.py > benches/prbs7.inc
 
 plots:
 	python3 tools/plots.py build/signoff/iritia/spec/ac/tt_iamb_2e-05 build/signoff/iritia/spec/eye/tt doc/plots
+	$$PYTHON_EXE layout/plot_core.py build/gds/iritia_core.gds doc/plots/core_layout.png
 
-# Benches at the crossings of the specification's ranges, outside the sign-off.
-# One stream a bench, corners in turn, since runs of one bench share a folder.
-CROSSINGS := slow_hot fast_cold fast_hot_low fast_hot_low_rchigh slow_rclow fast_rchigh cold_rlow
-CROSSING_BENCHES := ac ambient loops startup eye noise
-crossings:
-	mkdir -p build/crossings
-	@for bench in $(CROSSING_BENCHES); do \
-	  ( for corner in $(CROSSINGS); do \
-	      signoff sim crossings/iritia.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1; \
-	    done ) & \
-	done; wait
-	python3 tools/crossings_table.py build/crossings > doc/crossings.md
+# The crossing configuration's rows, one run, as doc/crossings.md.
+crossings: layout
+	signoff run signoff/crossings.toml; status=$$?; python3 tools/crossings_table.py signoff/crossings.toml build/signoff/crossings/spec/values.csv > doc/crossings.md; exit $$status
+
+# Saturation margin of every current source from an operating point, on the
+# schematic, at the sign-off corners and the crossings.
+HEADROOM_CORNERS := tt slow fast
+CROSSING_CORNERS := slow_hot fast_cold fast_hot_low fast_hot_low_rchigh slow_rclow fast_rchigh cold_rlow \
+	tt_mid_below tt_mid_above slow_mid_below slow_mid_above fast_mid_below fast_mid_above
+headroom:
+	mkdir -p build/headroom
+	for corner in $(HEADROOM_CORNERS); do signoff sim signoff/iritia.toml headroom --schematic --corner $$corner --out build/headroom/$$corner || exit 1; done
+	for corner in $(CROSSING_CORNERS); do signoff sim signoff/crossings.toml headroom --schematic --corner $$corner --out build/headroom/$$corner || exit 1; done
+	python3 tools/headroom_table.py build/headroom > doc/headroom.md
 
 clean:
 	rm -rf build

@@ -1,15 +1,16 @@
 * SUPPLY AND REFERENCE
+.param cpd = 4p
 * The PWL copies of the DC values let a deck ramp the supply or step the ambient.
 vsupply avdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 iref avdd iref dc 5u
 rref avdd iref 10meg
 
 * PHOTODIODE
-* Cathode on avdd, anode on inp, 4 pF junction. Ambient and data are both
+* Cathode on vpd, anode on inp, 4 pF junction. Ambient and data are both
 * photocurrents into inp.
-cpd avdd inp 4p
-iambient avdd inp dc {iamb} pwl(0 {iamb} 1 {iamb})
-ipd avdd inp dc 0 ac 0
+cpd vpd inp {cpd}
+iambient vpd inp dc {iamb} pwl(0 {iamb} 1 {iamb})
+ipd vpd inp dc 0 ac 0
 
 * LED
 * First-order pole at fled, unity DC gain from v(data) to v(led); ledgain sets
@@ -18,7 +19,7 @@ ipd avdd inp dc 0 ac 0
 * the light, not a part.
 rled data led 1k noisy=0
 cled led 0 {1 / (6.283185307 * 1k * fled)}
-gled avdd inp led 0 {ledgain}
+gled vpd inp led 0 {ledgain}
 
 * CODE PINS
 * Static CMOS levels through 1 kOhm; the trim include alters the DC values.

@@ -4,22 +4,13 @@
 .param ledgain = 1
 
 * CHANNEL WITH LOOP PROBES
-* The connections of iritia_rx, opened at three points by 0 V probes with a
-* current injector beside each (Middlebrook's double injection).
-xbias iref vbn vbp vcn vcp ibs avdd 0 iritia_bias
-xota gatep gaten outp outn cmc_ota vbn vbp vcn vcp avdd 0 iritia_ota
-xcmfb outp outn cmc vbn avdd 0 iritia_cmfb
-xtnetp inp outn rt0 rt1 ct0 ct1 0 iritia_tnet
-xtnetn inn outp rt0 rt1 ct0 ct1 0 iritia_tnet
-xservo outp outn sinkp inn ibs avdd 0 iritia_servo
-xcdummy inn avdd sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
-cw_inp inp 0 15f
-cw_inn inn 0 15f
-cw_outp outp 0 15f
-cw_outn outn 0 15f
-cw_dummy avdd 0 40f
+* The channel opened at its loop-break pins by 0 V probes, with a current injector
+* beside each (Middlebrook's double injection).
+xchannel avdd 0 vpd inp inn gatep gaten sinkp inn outp outn cmc_ota cmc iref rt0 rt1 ct0 ct1 iritia_channel
+.include $ROOT/cells/iritia_channel.spice
+.include $ROOT/cells/iritia_core.spice
 
-* differential: OTA gates from the input nodes
+* differential: OTA gates from the T-network inputs
 vprobep gatep inp dc 0 ac 0
 vproben gaten inn dc 0 ac 0
 iinjectp 0 gatep dc 0 ac 0
@@ -27,7 +18,7 @@ iinjectn 0 gaten dc 0 ac 0
 * common mode: OTA control input from the CMFB
 vprobec cmc_ota cmc dc 0 ac 0
 iinjectc 0 cmc_ota dc 0 ac 0
-* servo: photodiode input from the P sink
+* servo: photodiode input from the steered sink
 vprobes inp sinkp dc 0 ac 0
 iinjects 0 inp dc 0 ac 0
 

@@ -3,8 +3,10 @@
 .param fled = 3e6
 .param ledgain = 1
 
-xdut avdd 0 inp inn outp outn iref rt0 rt1 ct0 ct1 iritia_rx
+xdut avdd 0 vpd inp inn outp outn iref rt0 rt1 ct0 ct1 iritia_rx
 .include $ROOT/cells/iritia_rx.spice
+.include $ROOT/cells/iritia_channel.spice
+.include $ROOT/cells/iritia_core.spice
 vdata data 0 dc 0
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/trim.inc

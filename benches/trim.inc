@@ -2,7 +2,10 @@
 * Driven at its input with the output held at 0 V. The trim picks the code whose
 * zero is nearest the LED pole fled in log frequency and sets the channel's code
 * sources vrt0 vrt1 vct0 vct1, which the including deck must have.
-xtrim trim_in trim_out trim_rt0 trim_rt1 trim_ct0 trim_ct1 0 iritia_tnet
+* The extracted core holds no T-network subcircuit, so the schematic comes from here.
+.include $ROOT/cells/iritia_tnet.spice
+xtrim trim_in trim_out trim_rt0 trim_rt1 trim_ct0 trim_ct1 trim_vdd_node 0 iritia_tnet
+vtrim_supply trim_vdd_node 0 dc {vdd}
 vtrim_in trim_in 0 dc 0 ac 1
 vtrim_out trim_out 0 dc 0
 vtrim_rt0 trim_rt0 0 dc 0
@@ -38,7 +41,9 @@ set trim_rpar = $&trim_rpar
 echo "trim RF1 $&trim_rf1 Ohm, RF2 $&trim_rf2 Ohm"
 alter @vtrim_in[dc] = 0
 
-* RT and CT of every peaking code from the junction voltage at the LED pole
+* RT and CT of every peaking code at the LED pole, from the junction voltage and the
+* currents at both ends. The lead capacitors across RF1 and RF2 carry part of those
+* currents, so the shunt current is their difference, not a sum over RF1 and RF2.
 set trim_best = 1e9
 foreach ctb1 0 1
   foreach ctb0 0 1
@@ -51,7 +56,7 @@ foreach ctb1 0 1
           alter @vtrim_rt1[dc] = $trim_vdd * $rtb1
           ac lin 1 $trim_fled $trim_fled
           let vj = v(xtrim.j)
-          let zshunt = vj / ((1 - vj) / $trim_rf1 - vj / $trim_rf2)
+          let zshunt = vj / (-i(vtrim_in) - i(vtrim_out))
           let rshunt = real(zshunt)
           let cshunt = -1 / (2 * pi * $trim_fled * imag(zshunt))
           let fzero = 1 / (2 * pi * (rshunt + $trim_rpar) * cshunt)

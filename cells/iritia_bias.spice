@@ -1,9 +1,9 @@
 .subckt iritia_bias iref vbn vbp vcn vcp ibs avdd avss
 
 * INPUT COMMON-MODE REPLICA
-* 1 uA divider at 0.478 avdd, the input common mode 40 mV under avdd/2
-xrtop avdd vref avss sky130_fd_pr__res_high_po w=0.35 l=960
-xrbot vref avss avss sky130_fd_pr__res_high_po w=0.35 l=880
+* 1 uA divider at 0.535 avdd, the input common mode 40 mV under the outputs
+xrtop avdd vref avss sky130_fd_pr__res_high_po w=0.35 l=856
+xrbot vref avss avss sky130_fd_pr__res_high_po w=0.35 l=984
 
 * NMOS REFERENCE
 * tail unit, 5 uA
@@ -22,17 +22,18 @@ xpbp pbp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.
 xpbpc vbp vcp pbp avdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=5 ad=2.088 as=2.088 pd=16.14 ps=16.14
 
 * VCP
-* 180 kOhm at 2.6 uA sets about 0.43 V across the folding sources
-xrcp avdd pcp avss sky130_fd_pr__res_high_po w=0.35 l=200
+* 210 kOhm at 2.6 uA sets about 0.5 V across the folding sources
+xrcp avdd pcp avss sky130_fd_pr__res_high_po w=0.35 l=233
 * cascode unit at a third of the amplifier cascode density
 xpcp vcp vcp pcp avdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=5 ad=2.088 as=2.088 pd=16.14 ps=16.14
 * half a tail unit; no cascode here because vcp sits near 0.2 V at the slow corner
 xncp vcp vbn avss avss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * VCN
-* one folding-source unit, 5 uA into one output-sink unit
-xpcn pcn vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xpcnc vcn vcp pcn avdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=5 ad=2.088 as=2.088 pd=16.14 ps=16.14
+* One folding-source unit, 5 uA into one output-sink unit. No cascode, because the
+* stack of three does not fit 1.7 V at the hot corners; the CMFB takes up the few
+* percent that the unmatched drain voltage costs.
+xpcn vcn vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xncn vcn vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * SERVO BIAS

@@ -1,9 +1,9 @@
 .subckt iritia_cmfb outp outn cmc vbn avdd avss
 
 * VCM DIVIDER
-* 1 uA, avdd/2
-xrtop avdd vcm avss sky130_fd_pr__res_high_po w=0.35 l=900
-xrbot vcm avss avss sky130_fd_pr__res_high_po w=0.35 l=900
+* 1 uA, 0.56 avdd, so the OTA tail keeps 100 mV above saturation at the slow corner
+xrtop avdd vcm avss sky130_fd_pr__res_high_po w=0.35 l=792
+xrbot vcm avss avss sky130_fd_pr__res_high_po w=0.35 l=1008
 
 * SENSE PAIRS
 * 2.5 uA a pair at about half the input-pair density, so the tails keep their slow-corner headroom
@@ -21,10 +21,4 @@ xtailb tailb vbn avss avss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12
 * folding-source units; xdiodec drives the four common-mode units a side 1:1
 xdiodes sense sense avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xdiodec cmc cmc avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-
-* ESTIMATED WIRE LOADS
-* Estimates until the block is drawn, removed when the layout is extracted.
-cwcmc cmc avss 10f
-cwsense sense avss 5f
-cwvcm vcm avss 5f
 .ends iritia_cmfb

@@ -1,18 +1,18 @@
 .subckt iritia_ota inp inn outp outn cmc vbn vbp vcn vcp avdd avss
 
 * INPUT PAIR
-* About 97 uA each at gm/ID 22, 2.2 mS at tt and 1.9 to 2.6 mS over the corners.
+* About 105 uA each at gm/ID 22, 2.3 mS at tt and 2.0 to 2.8 mS over the corners.
 * L=0.25 keeps gm/gds near 70, so the folding node does not steal the signal
 * current from the cascodes, at a gate load of about 0.2 pF on the 4.8 pF input.
 xinp foldn inp tail avss sky130_fd_pr__nfet_01v8 w=200 l=0.25 nf=20 ad=30.45 as=30.45 pd=216.1 ps=216.1
 xinn foldp inn tail avss sky130_fd_pr__nfet_01v8 w=200 l=0.25 nf=20 ad=30.45 as=30.45 pd=216.1 ps=216.1
 
 * TAIL
-* 38 fingers of the bias reference device, 194 uA in weak inversion
-xtail tail vbn avss avss sky130_fd_pr__nfet_01v8 w=456 l=1 nf=38 ad=67.86 as=67.86 pd=479.3 ps=479.3
+* 41 fingers of the bias reference device, 210 uA in weak inversion
+xtail tail vbn avss avss sky130_fd_pr__nfet_01v8 w=492 l=1 nf=41 ad=73.2 as=73.2 pd=517 ps=517
 
 * FOLDING SOURCES
-* 22 units a side of the 5 uA reference device at gm/ID 6. The kit bins on total
+* 24 units a side of the 5 uA reference device at gm/ID 6. The kit bins on total
 * width, so the mirror is built from separate instances of that device.
 xsrcn1 foldn vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xsrcn2 foldn vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
@@ -36,6 +36,8 @@ xsrcn19 foldn vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 
 xsrcn20 foldn vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xsrcn21 foldn vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xsrcn22 foldn vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsrcn23 foldn vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsrcn24 foldn vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xsrcp1 foldp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xsrcp2 foldp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xsrcp3 foldp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
@@ -58,6 +60,8 @@ xsrcp19 foldp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 
 xsrcp20 foldp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xsrcp21 foldp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xsrcp22 foldp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsrcp23 foldp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xsrcp24 foldp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 * common-mode share, about 3 uA per unit at balance
 xcmcn1 foldn cmc avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xcmcn2 foldn cmc avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
@@ -94,18 +98,8 @@ xsnkp4 outp vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=8 ad=0.464 as=0.464 pd
 xsnkp5 outp vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * OUTPUT LOAD
-* About 130 kOhm across the outputs lowers the differential output resistance, so
-* the output pole moves up and the plain 42 kOhm loop of CT code 0 gains about
-* 10 deg of phase margin. The common mode is not loaded.
-xrout outp outn avss sky130_fd_pr__res_high_po w=0.35 l=140
-
-* ESTIMATED WIRE LOADS
-* Estimates until the block is drawn, removed when the layout is extracted.
-cwfoldn foldn avss 12f
-cwfoldp foldp avss 12f
-cwoutn outn avss 15f
-cwoutp outp avss 15f
-cwinp inp avss 10f
-cwinn inn avss 10f
-cwtail tail avss 12f
+* About 110 kOhm across the outputs lowers the differential output resistance, so
+* the output pole moves up and the highest-boost codes gain phase margin. The
+* common mode is not loaded.
+xrout outp outn avss sky130_fd_pr__res_high_po w=0.35 l=120
 .ends iritia_ota

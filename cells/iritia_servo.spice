@@ -19,9 +19,9 @@ xcint sumn out sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xcref sump avss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * INPUT PAIR
-* 1200 um2 each for 0.137 mV sigma of the pair, weak inversion at 0.5 uA
-xmpairn foldn sumn tail avss sky130_fd_pr__nfet_01v8 w=120 l=10 nf=12 ad=17.4 as=17.4 pd=134 ps=134
-xmpairp foldp sump tail avss sky130_fd_pr__nfet_01v8 w=120 l=10 nf=12 ad=17.4 as=17.4 pd=134 ps=134
+* 2400 um2 each for 0.1 mV sigma of the pair, weak inversion at 0.5 uA
+xmpairn foldn sumn tail avss sky130_fd_pr__nfet_01v8 w=240 l=10 nf=24 ad=34.8 as=34.8 pd=268 ps=268
+xmpairp foldp sump tail avss sky130_fd_pr__nfet_01v8 w=240 l=10 nf=24 ad=34.8 as=34.8 pd=268 ps=268
 * 1 uA tail, gm/ID near 17 so that 0.15 V is enough at slow
 xmtail tail vbn avss avss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
@@ -35,8 +35,8 @@ xrtopp avdd foldp avss sky130_fd_pr__res_high_po w=1.1 l=1802
 * CASCODES
 * A cascode threshold shift moves its folding node and so the resistor current,
 * 0.09 mV at the input per mV. 256 um2 each keeps that to 0.05 mV sigma.
-xmcasn mirror vcp foldn avdd sky130_fd_pr__pfet_01v8 w=16 l=16 nf=2 ad=2.32 as=4.64 pd=18.3 ps=36.6
-xmcasp stage1 vcp foldp avdd sky130_fd_pr__pfet_01v8 w=16 l=16 nf=2 ad=2.32 as=4.64 pd=18.3 ps=36.6
+xmcasn mirror vcp foldn avdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 nf=2 ad=2.32 as=4.64 pd=18.3 ps=36.6
+xmcasp stage1 vcp foldp avdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 nf=2 ad=2.32 as=4.64 pd=18.3 ps=36.6
 
 * DEGENERATED MIRROR
 * 1.2 MOhm sources divide the NMOS threshold mismatch by gm x R of about 7
@@ -52,15 +52,18 @@ xrmiro mirso avss avss sky130_fd_pr__res_high_po w=0.35 l=1204
 * nodes 0.4 V under avdd at every corner.
 xrrep avdd rep avss sky130_fd_pr__res_high_po w=0.35 l=1605
 * same size as the cascodes
-xmrep vcp vcp rep avdd sky130_fd_pr__pfet_01v8 w=16 l=16 nf=2 ad=2.32 as=4.64 pd=18.3 ps=36.6
+xmrep vcp vcp rep avdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 nf=2 ad=2.32 as=4.64 pd=18.3 ps=36.6
 * quarter of the tail
 xmrepsink vcp vbn avss avss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * OUTPUT STAGE
-* 1 uA in weak inversion for gm near 20 uS, so the second pole clears 1 MHz
-xmout out stage1 avdd avdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-* 1 uA, same density as the tail
-xmoutsink out vbn avss avss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* NMOS common source with a PMOS source load. Above the amplifier's unity gain the
+* Miller capacitor ties the output to the NMOS gate, so the output rests on avss
+* rather than following avdd, and the sink gates carry no supply ripple.
+* 1 uA in moderate inversion, about 20 uS; stage1 sits 0.3 V above the mirror sources
+xmout out stage1 avss avss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1 uA from ibs
+xmoutsrc out ibs avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * COMPENSATION
 * 150 kOhm moves the right half plane zero past the second pole
@@ -79,19 +82,15 @@ xmnbias vbn vbn avss avss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.5
 xmbiasr nref ibs avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * N SINK
-* The N sink stands at 1 uA and is not steered. The P sink covers offsets of
-* both signs, since they are tenths of a uA against its 1 uA.
-* replica of the N sink
-xmnref nref nref nrefs avss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrnref nrefs avss avss sky130_fd_pr__res_high_po w=0.35 l=301
-* 2 MOhm and 5 pF filter the reference noise above 16 kHz
-xrgaten nref gaten avss sky130_fd_pr__res_high_po w=0.35 l=2007
-xcgaten gaten avss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-* Strong inversion keeps gm near 6 uS, so the channel noise stays small above a
-* few MHz, where the source capacitance shorts the degeneration.
-xmsnkn snkn gaten snkns avss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 300 kOhm for 0.24 pA/rtHz, 0.3 V drop at 1 uA
-xrsnkn snkns avss avss sky130_fd_pr__res_high_po w=0.35 l=301
+* Alike to the P sink, device and degeneration, so the two inputs present the same
+* impedance and the same supply path. Its gate sits at the standing-current level
+* of a replica of the sink, through the same filter as the P sink's gate.
+xmnref nref nref nrefs avss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=14.5 as=14.5 pd=112 ps=112
+xrnref nrefs avss avss sky130_fd_pr__res_high_po w=1.41 l=116
+xrgaten nref gaten avss sky130_fd_pr__res_high_po w=0.35 l=270
+xcgaten gaten avss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xmsnkn snkn gaten snkns avss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=14.5 as=14.5 pd=112 ps=112
+xrsnkn snkns avss avss sky130_fd_pr__res_high_po w=1.41 l=116
 
 * P SINK
 * 270 kOhm and 20 pF filter the integrator noise above 30 kHz

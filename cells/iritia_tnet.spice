@@ -1,43 +1,52 @@
-.subckt iritia_tnet in out rt0 rt1 ct0 ct1 avss
+.subckt iritia_tnet in out rt0 rt1 ct0 ct1 avdd avss
 
 * FEEDBACK PATH
 * 21 kOhm each, 90 um of 1.41 um poly; the pair sets the 92.5 dBOhm mid-band gain
 xrf1 in j avss sky130_fd_pr__res_high_po w=1.41 l=90
 xrf2 j out avss sky130_fd_pr__res_high_po w=1.41 l=90
-* 0.05 pF damps the plain 42 kOhm loop of CT code 0; bottom plate on the driven output
-xcf in out sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
+* LEADS
+* 0.048 pF across RF1 and 0.025 pF across RF2. A lead across the whole network
+* would meet the boosted impedance and put a pole near 20 MHz, which closed the
+* eye at the hot corners.
+xcf in j sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
+xcfo j out sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
+
+* CODE 0 LEAD
+* With CT open the plain loop needs a lead across RF2 as well, which as a load on
+* the output would slow every other code. Two series PMOS switches, one gated by
+* each CT bit, connect it at code 0 only. Their channel sits at avdd through the
+* long PMOS resistors, so they turn fully on with the bits at 0 V.
+xcla pla j sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xclb plb out sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xswla pla ct0 plm avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xswlb plm ct1 plb avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* about 1 MOhm each
+xrla pla avss avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrlb plb avss avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * CT SEGMENTS
+* Codes 1, 2 and 3 give C0 + C1, C0 + C2 and C0 + C1 + C2, in ratios of 1, 1.24
+* and 1.54, so every CT step equals four RT steps. C0 is switched in by either bit
+* through two parallel switches, so code 0 alone opens every segment.
 * Top plates sit on J so the plate parasitic hangs on the switched node, where an
 * on switch shorts it to the RT string.
-* CA 2.69 pF: typical and the slow corner, RC 0.97 to 1.25 of nominal
-xca j ca sky130_fd_pr__cap_mim_m3_1 w=36.45 l=36.45
-* CB 3.48 pF: the fast side, RC 0.75 to 0.95 of nominal
-xcb j cb sky130_fd_pr__cap_mim_m3_1 w=41.56 l=41.56
-* 10 um switches, about 50 Ohm on, well under the 17 kOhm in series with CT
-xswa ca ct0 k avss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-xswb cb ct1 k avss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+xc0 j c0 sky130_fd_pr__cap_mim_m3_1 w=28.33 l=28.33
+xc1 j c1 sky130_fd_pr__cap_mim_m3_1 w=18.46 l=18.46
+xc2 j c2 sky130_fd_pr__cap_mim_m3_1 w=24.78 l=24.78
+* 10 um switches, about 50 Ohm on, well under the 16 kOhm in series with CT
+xsw0a c0 ct0 k avss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+xsw0b c0 ct1 k avss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+xsw1 c1 ct0 k avss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+xsw2 c2 ct1 k avss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 
 * RT STRING
-* Base 5.6 kOhm and the switches give a boost of 2.83 with both segments shorted
-xrtb k r1 avss sky130_fd_pr__res_high_po w=1.41 l=23.16
-* Segments of 1.2 and 2.05 kOhm, less their switches, take the boost down to 2.2
-* at code 0.
-* Each step moves the zero by about 6%.
+* Base 5.6 kOhm and the switches give a boost of 2.75 with both segments shorted
+xrtb k r1 avss sky130_fd_pr__res_high_po w=1.41 l=24.2
+* Segments of about 1.0 and 1.7 kOhm, less their switches, take the boost down to
+* 2.2 at code 0. The steps move the zero by 3.7 to 5.7%.
 xrts1 r1 r2 avss sky130_fd_pr__res_high_po w=1.41 l=4.0
-xrts2 r2 avss avss sky130_fd_pr__res_high_po w=1.41 l=7.7
+xrts2 r2 avss avss sky130_fd_pr__res_high_po w=1.41 l=7.2
 * 4 um switches, about 200 Ohm on, taken off the segment values
-xsw0 r1 rt0 r2 avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsw1 r2 rt1 avss avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* ESTIMATED WIRE LOADS
-* Estimates until the block is drawn: routing on in, out and J, and the MIM bottom
-* plates to substrate at about 0.02 fF/um2.
-cw_in in avss 10f
-cw_out out avss 10f
-cw_j j avss 8f
-cw_ca ca avss 27f
-cw_cb cb avss 35f
-cw_cf out avss 1f
-cw_k k avss 3f
+xswr0 r1 rt0 r2 avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xswr1 r2 rt1 avss avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends iritia_tnet

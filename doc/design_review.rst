@@ -108,6 +108,95 @@ added cases 8 to 10.
      - moderate
      - The crossings include ff at 85 C and 1.7 V with passives low and high, and
        ss with low passives.
-     - Crossing runs (``make crossings``). At ff, 85 C, 1.7 V with high passives
-       the P sink still carries 21 uA and the transimpedance spread from 0 to
-       20 uA is 0.20 dB.
+     - The crossing configuration ``signoff/crossings.toml`` in CI (ac and eye
+       rows). At ff, 85 C, 1.7 V with high passives the P sink carried 21 uA and the
+       transimpedance spread from 0 to 20 uA was 0.20 dB in the first cut's
+       crossing runs.
+
+
+Review of the first cut and of the revised plan
+===============================================
+
+The first cut was read as a netlist with its benches and sign-off table and run
+again, and the revised plan was read against it by hand. The cases below came out
+of that. Figures in the last column name the run that gave them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - R1
+     - The two-bit trim table reached RC of 0.75 to 1.25 of nominal while the
+       crossings need about 0.69 to 1.37, so the nearest zero was 8.6% low at
+       ss, 85 C, 1.7 V with high passives and 7.4% high at tt, -40 C with low
+       passives.
+     - serious
+     - A base segment C0 switched in by either CT bit through two parallel
+       switches, with C1 on ct0 and C2 on ct1, gives CT ratios of 1 : 1.24 : 1.54,
+       so every CT step equals four RT steps. Eleven steps of 3.7 to 5.7% cover a
+       nominal zero span of 1.72.
+     - ``signoff/crossings.toml`` in CI, rows trim_zero, bw, peaking, eye and
+       function at the seven crossings; row trim_zero at the sign-off corners.
+   * - R2
+     - Margins of 1 to 4% before extraction (slow eye 50.65%, slow phase margin
+       46.8 degrees, fast bandwidth 7.13 MHz).
+     - serious
+     - The whole CF across the boosted T-network became a 0.048 pF lead across
+       RF1 and 0.025 pF across RF2, a lead switched in at CT code 0 only, and 8%
+       more tail current. The design targets (eye 55%, 7.5 MHz, 1.2 dB, 50
+       degrees) are not all reached; the attempts are in the design failures.
+     - README table of every row on the schematic and on the extracted core.
+   * - R3
+     - No loop can be opened inside a drawn core, and the loops testbench rebuilt
+       the top level by hand.
+     - serious
+     - ``iritia_core`` carries the loop-break pins inp/gp, inn/gn and cmo/cmc,
+       ``iritia_channel`` carries them and the servo's sink outputs out, and
+       ``iritia_rx`` joins each pair. The loops testbench opens the same channel
+       subcircuit at its pins.
+     - ``loops`` bench, rows pm_diff, pm_cm and pm_servo on the extracted core.
+   * - R4
+     - The offset samples ran at the typical corner only.
+     - moderate
+     - The samples run at every corner.
+     - Row offset, 30 samples at 0 and 20 uA at each sign-off corner.
+   * - R5
+     - Supply ripple reached the output as 5 to 24 nA of input current per mV:
+       unlike sinks on the two inputs, a single-ended servo, and the photodiode
+       and dummy returned to avdd itself.
+     - serious
+     - Alike sinks (100/1 um, 27 kOhm) on both inputs, the N sink's gate from a
+       replica through the same filter, the servo's output stage made NMOS so its
+       output rests on avss, and the photodiode's cathode and the dummy returned
+       to ``vpd``, 5 kOhm and 40 pF from avdd.
+     - ``psrr`` bench and project row psrr (2 nA per mV) at every corner, with the
+       photodiode at 3.6 and 4.4 pF.
+   * - R6
+     - The OTA's tail had 29 mV above saturation at the slow corner, and the
+       servo's cascode-bias sink 19 mV.
+     - moderate
+     - The output common mode is 0.56 avdd, which lifts the input common mode and
+       the tail; the servo's cascodes are low-threshold devices; the vcn
+       reference lost its cascode.
+     - ``make headroom`` (doc/headroom.md), an operating point at every corner,
+       crossing and mid-step case.
+   * - P1
+     - Across a CT step the two nearest codes are the lowest boost of one CT and
+       the highest boost of the next, so a zero half a step off sits at a boost
+       extreme.
+     - serious
+     - Equal steps over the table; the lowest boost raised to 2.23; the mid-step
+       cases kept as corners of the crossing configuration.
+     - ``signoff/crossings.toml``: corners tt at 80 and 85 C, slow at 40 and 45 C,
+       fast at -5 and 0 C, where the trim printout puts the zero 2.5 to 2.8% off
+       on either side of a code change.
+   * - P2
+     - A held servo state need not fit on waking.
+     - serious
+     - Belongs to the power-down work.
+     - Not built yet; listed in ``signoff/pending``.
+   * - P3
+     - A sequencer inside the channel leaves operating-point benches undefined.
+     - serious
+     - Belongs to the power-down work.
+     - Not built yet; listed in ``signoff/pending``.

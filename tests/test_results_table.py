@@ -26,3 +26,15 @@ def test_table_per_corner(tmp_path):
     lines = table(config, values).splitlines()
     assert lines[2] == "| gain | >= 90 | 91 | 95 | not measured | dB |"
     assert lines[3] == "| idd | <= 300 | 280 | not held here | not held here |  |"
+
+
+def test_two_runs_side_by_side(tmp_path):
+    config = tmp_path / "rows.toml"
+    config.write_text('[[spec]]\nname = "gain"\nmin = 90\nunit = "dB"\n')
+    schematic = tmp_path / "schematic.csv"
+    schematic.write_text("row,where,value,unit,netlist\ngain,tt,92,dB,schematic\ngain,slow,95,dB,schematic\n")
+    extracted = tmp_path / "extracted.csv"
+    extracted.write_text("row,where,value,unit,netlist\ngain,tt,91,dB,extracted\n")
+    lines = table(config, schematic, extracted).splitlines()
+    assert lines[0] == "| row | limit | tt | slow | fast | tt | slow | fast | unit |"
+    assert lines[2] == "| gain | >= 90 | 92 | 95 | not measured | 91 | not measured | not measured | dB |"

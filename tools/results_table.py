@@ -36,24 +36,31 @@ def limit_text(row):
     return " and ".join(parts)
 
 
-def table(config, values_csv):
+def figures(values_csv):
     found = {}
     with open(values_csv, newline="") as handle:
         for record in csv.DictReader(handle):
             corner = record["where"].split()[0]
             found.setdefault((record["row"], corner), []).append(float(record["value"]))
-    lines = ["| row | limit | " + " | ".join(CORNERS) + " | unit |",
-             "|---|---|" + "---|" * len(CORNERS) + "---|"]
+    return found
+
+
+def cell(found, row, corner):
+    values = found.get((row["name"], corner))
+    if values:
+        value = worst(values, row)
+        return "0" if abs(value) < 1e-9 else f"{value:.4g}"
+    held_here = corner in row.get("corners", ["tt"] if "samples" in row else CORNERS)
+    return "not measured" if held_here else "not held here"
+
+
+def table(config, *values_csvs):
+    """One column a corner for each values.csv given, side by side."""
+    runs = [figures(values_csv) for values_csv in values_csvs]
+    lines = ["| row | limit | " + " | ".join(CORNERS * len(runs)) + " | unit |",
+             "|---|---|" + "---|" * (len(CORNERS) * len(runs)) + "---|"]
     for row in rows_of(config):
-        cells = []
-        for corner in CORNERS:
-            values = found.get((row["name"], corner))
-            held_here = corner in row.get("corners", CORNERS) and ("samples" not in row or corner == "tt")
-            if values:
-                value = worst(values, row)
-                cells.append("0" if abs(value) < 1e-9 else f"{value:.4g}")
-            else:
-                cells.append("not measured" if held_here else "not held here")
+        cells = [cell(found, row, corner) for found in runs for corner in CORNERS]
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         lines.append(f"| {name} | {limit_text(row)} | " + " | ".join(cells) + f" | {row.get('unit', '')} |")
     return "\n".join(lines)
@@ -61,5 +68,5 @@ def table(config, values_csv):
 
 if __name__ == "__main__":
     config = sys.argv[1] if len(sys.argv) > 1 else "signoff/iritia.toml"
-    values = sys.argv[2] if len(sys.argv) > 2 else "build/signoff/iritia/spec/values.csv"
-    print(table(config, values))
+    values = sys.argv[2:] or ["build/signoff/iritia/spec/values.csv"]
+    print(table(config, *values))

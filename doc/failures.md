@@ -13,6 +13,20 @@ Each entry is a case where a block or bench did not work, with its cause and the
 - **Channel stuck with the servo off in the slow eye bench, inp at 2.04 V.** With 15 uA output sinks a side, the side that carries the 20 uA ambient through RF could not pull its output down, so the servo saw no error to act on. The output sinks carry 25 uA a side now.
 - **Output common mode 57 mV low.** The CMFB had too little gain with tiny sense devices and an unbalanced common-mode share. Four share units a side and 5/0.25 um sense devices brought it to 18 mV low at typical.
 
+- **Eye of 27 to 31% at the hot crossings with high passives, zero within 2% of the pole.** The first cut blamed the trim table for this, but with the new table the eye stayed there whatever code was forced. At 85 C the input pair's gm is 16% below typical and the resistors are 18% high, and the whole CF across the boosted T-network made a pole at 1/(2 pi Zf CF) near 20 MHz. A linear eye computed from the ac response matched the transient eye within 0.3 points, which made each trial a 14 s sweep. CF now sits across RF1 only (0.048 pF) with 0.025 pF across RF2, the tail carries 8% more, and the eye is 50 to 57% there.
+- **Phase margin of 32 to 43 degrees at CT code 0 with the lead across RF1 only.** With J floating, RF2 is left without a lead. A lead across RF2 of the size CT code 0 needs loads the output at every other code and cost 10 eye points. It is now switched in at CT code 0 only, through two series PMOS switches whose channel sits at avdd, one gated by each CT bit.
+- **Bandwidth of 6.85 to 6.99 MHz at the cold crossings with low passives.** These pick the lowest boost, where the T-network pole is near 6.7 MHz. Tried first: 0.3 pF switched from J to avss at RT code 0 only (7.7 MHz, but it bent the trim table and its pseudo-resistor nodes failed the operating point at the slow corner), then a lower boost window of 1.9 to 2.5 (6.35 MHz). The fix was a shorter second RT segment, so the lowest boost is 2.23 and the cold crossings reach 7.04 to 7.13 MHz. The 7.5 MHz design target is not reached.
+- **Phase margin of 44 to 46 degrees at the highest boost code (RT 3, CT 1).** Tried: the output resistor from 128 to 110 kOhm (1.2 degrees more, 2.6 eye points less at the hot crossings, kept), a boost window topped at 2.7 (the table then spanned 1.63 and missed the cold crossings by 5.6%), and a lead across RF2 switched by rt1 through an NMOS whose channel sits at avss (its operating point failed at the slow corner). The 50 degree design target is not reached.
+
+## Trim
+
+- **Zeros up to 9% off after CF moved inside the T-network.** The search took the shunt current as the sum of the currents through RF1 and RF2 from their DC values, so the lead capacitors' current was counted as shunt current. The shunt current is now the difference of the currents measured at both ends of the test copy, at the LED pole.
+
+## Supply rejection and headroom
+
+- **5.4 nA per mV of supply ripple at 45 kHz with alike sinks and the vpd filter.** The servo's PMOS output stage follows avdd above its unity gain through the Miller capacitor, and the gate filter passed the ripple to the P sink alone. A faster Miller loop (5 uA, 1.5 pF) rang at 400 kHz, where the 16/16 cascodes put the folding-node pole. An NMOS output stage with a PMOS source load rests on avss instead: 0.9 nA per mV at typical, 1.85 to 1.91 at the slow and fast corners, where the rest comes from the 10% photodiode mismatch near 12 to 15 MHz.
+- **The vcn reference stack did not fit 1.7 V at the hot corners.** A PMOS source, a PMOS cascode and the long NMOS diode left the cascode 21 mV under saturation at ss, 85 C. The cascode is gone; the CMFB takes up the few percent of sink current that the unmatched drain voltage costs.
+
 ## Servo
 
 - **No headroom for a PMOS load stack.** Three strong-inversion PMOS devices needed 1.36 to 1.44 V of gate-source voltage with the kit's 1 V PMOS threshold. The first stage became a folded cascode with resistor loads.
