@@ -43,7 +43,7 @@ xsw2 c2 ct1 k avss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11
 * Base 5.6 kOhm and the switches give a boost of 2.75 with both segments shorted
 xrtb k r1 avss sky130_fd_pr__res_high_po w=1.41 l=24.2
 * Segments of about 1.0 and 1.7 kOhm, less their switches, take the boost down to
-* 2.2 at code 0. The steps move the zero by 3.7 to 5.7%.
+* 2.2 at code 0. The steps move the zero by 3.8 to 6.0%.
 xrts1 r1 r2 avss sky130_fd_pr__res_high_po w=1.41 l=4.0
 xrts2 r2 avss avss sky130_fd_pr__res_high_po w=1.41 l=7.2
 * 4 um switches, about 200 Ohm on, taken off the segment values

@@ -133,7 +133,7 @@ of that. Figures in the last column name the run that gave them.
      - serious
      - A base segment C0 switched in by either CT bit through two parallel
        switches, with C1 on ct0 and C2 on ct1, gives CT ratios of 1 : 1.24 : 1.54,
-       so every CT step equals four RT steps. Eleven steps of 3.7 to 5.7% cover a
+       so every CT step equals four RT steps. Eleven steps of 3.8 to 6.0% cover a
        nominal zero span of 1.72.
      - ``signoff/crossings.toml`` in CI, rows trim_zero, bw, peaking, eye and
        function at the seven crossings; row trim_zero at the sign-off corners.
@@ -185,11 +185,11 @@ of that. Figures in the last column name the run that gave them.
        the highest boost of the next, so a zero half a step off sits at a boost
        extreme.
      - serious
-     - Equal steps over the table; the lowest boost raised to 2.23; the mid-step
+     - Equal steps over the table; the lowest boost raised to 2.17 with the leads lifting the bandwidth; the mid-step
        cases kept as corners of the crossing configuration.
-     - ``signoff/crossings.toml``: corners tt at 80 and 85 C, slow at 40 and 45 C,
-       fast at -5 and 0 C, where the trim printout puts the zero 2.5 to 2.8% off
-       on either side of a code change.
+     - ``signoff/crossings.toml``: corners tt at 2.5 and 5 C, slow at 62.5 and
+       65 C, fast at 25 and 27.5 C, where the trim printout puts the zero 1.8 to
+       2.7% off on either side of a code change.
    * - P2
      - A held servo state need not fit on waking.
      - serious

@@ -1,67 +1,97 @@
 # iritia
 
-iritia is a fully differential optical receive channel for SKY130. A photodiode on `inp` sees the data of a phosphor-white LED through the LED's 3 MHz pole. A folded-cascode OTA with two T-network feedback paths turns the photocurrent into a differential voltage at 92 dBOhm and places a zero on the LED pole, so the equalized channel passes 28 Mb/s NRZ. A slow servo removes ambient photocurrent and output offset through two degenerated NMOS sinks on the inputs. The channel runs from one 1.7 to 1.9 V supply and one 5 uA reference, and draws about 0.5 mW.
+iritia is a fully differential optical receive channel for SKY130. A photodiode on `inp` sees the data of a phosphor-white LED through the LED's 3 MHz pole. A folded-cascode OTA with two T-network feedback paths turns the photocurrent into a differential voltage at 92 dBOhm and places a zero on the LED pole, so the equalized channel passes 28 Mb/s NRZ. A slow servo removes ambient photocurrent and output offset through two alike degenerated NMOS sinks on the inputs. The channel runs from one 1.7 to 1.9 V supply and one 5 uA reference, and draws about 0.53 mW.
 
 ```
-  avdd
-   |                    +--------- iritia_tnet ----------+
-  photodiode (4 pF)     |  RF1 - J - RF2, CF             |
-   |                    |  J: CT segments, RT string     |
-  inp ------------------+---> in+   iritia_ota   out- ---+------> outn (200 fF)
-  inn ------------------+---> in-                out+ ---+------> outp (200 fF)
-   |                    |                                |
-  dummy 4 pF MIM        +--------- iritia_tnet ----------+
-   |
-  avdd
-  iritia_servo   senses outp and outn through 2.4 MOhm, drives the sinks on inp and inn
-  iritia_cmfb    holds the output common mode at avdd/2 through the OTA's cmc input
-  iritia_bias    mirrors iref to every block
+  avdd -- 5 kOhm -- vpd (40 pF)        +------------- iritia_core (drawn) --------------+
+                     |                 |   tnet P: RF1 - J - RF2, leads, CT and RT at J   |
+              photodiode (4 pF)        |                                                  |
+                     |                 |   gp -> in+   iritia_ota   out- --------------+--+--> outn (200 fF)
+  inp ---------------+--- inp, gp -----+   gn -> in-                out+ --------------+--+--> outp (200 fF)
+  inn ---------------+--- inn, gn -----+   iritia_cmfb: outp, outn against vcm -> cmo  |  |
+                     |                 |   tnet N                                       |  |
+              dummy 4 pF MIM           +------------------------------------------------+
+                     |
+                    vpd                iritia_servo  senses outp and outn through 2.4 MOhm, sinks on inp and inn
+                                       iritia_bias   mirrors iref to every block
 ```
+
+`iritia_channel` holds the core, the servo, the bias, the dummy and the vpd filter, and carries the core's loop-break pins (inp and gp, inn and gn, cmo and cmc) and the servo's sink outputs out as separate pins. `iritia_rx` joins each pair.
 
 ## Results
 
-Worst figure of each row at each corner, all from the schematic with estimated wire loads, from `make signoff` (`signoff run signoff/iritia.toml`) on 2026-12-21 at 19:50 UTC, which ended in SIGNOFF OPEN with every row met but model_bw. The whole run took 2 min 50 s of wall time on 8 cores. The table was made by `python3 tools/results_table.py` from that run's spec/values.csv. Corners: tt (1.8 V, 27 C), slow (ss, 1.7 V, -40 C, res and cap high), fast (ff, 1.9 V, 85 C, res and cap low). Rows with two ambient values show the worse, and offset shows the worst of its 30 mismatch samples. Rows from offset_nominal down are the project's own.
+Worst figure of each row at each corner. The first three columns are the schematic, without wire loads, from `signoff sim signoff/iritia.toml ac noise eye ambient offset supply loops psrr startup --schematic` on 2026-12-21 at 22:59 UTC. The last three are the channel with the drawn core extracted, from `signoff run signoff/iritia.toml` on 2026-12-21 at 22:48 UTC, which ended in SIGNOFF OPEN with every row met but those of parts not built yet. The table was made by `python3 tools/results_table.py signoff/iritia.toml SCHEMATIC_VALUES EXTRACTED_VALUES` from the two runs' spec/values.csv. Corners: tt (1.8 V, 27 C), slow (ss, 1.7 V, -40 C, res and cap high), fast (ff, 1.9 V, 85 C, res and cap low). Rows with two ambient values show the worse, and offset shows the worst of its 30 mismatch samples. Rows from offset_nominal down are the project's own.
 
-| row | limit | tt | slow | fast | unit |
-|---|---|---|---|---|---|
-| zt_mid | >= 90 | 92.3 | 93.15 | 91.21 | dBohm |
-| bw | >= 7 | 8.128 | 10.14 | 7.129 | MHz |
-| peaking | <= 1.5 | 0 | 0.8517 | 0 | dB |
-| noise | <= 15 | 9.943 | 10.57 | 11.2 | nA |
-| noise_stretch (stretch) | <= 10 | 9.943 | 10.57 | 11.2 | nA |
-| eye | >= 50 | 60.52 | 50.65 | 56 | % |
-| function_tt | <= 0 | 0 | not held here | not held here |  |
-| function | <= 0 | 0 | 0 | 0 |  |
-| zt_flat | <= 1 | 0.0157 | 0.0191 | 0.0315 | dB |
-| zt_flat50 (stretch) | <= 1 | 0.2199 | 5.301 | 5.947 | dB |
-| offset | <= 0.6 | 0.2783 | not held here | not held here | mV |
-| idd | <= 300 | 277.5 | not held here | not held here | uA |
-| pm_diff | >= 45 | 48.48 | 46.78 | 51.68 | deg |
-| pm_cm | >= 45 | 79.54 | 76.17 | 88.03 | deg |
-| pm_servo | >= 60 | 80.62 | 80.46 | 80.45 | deg |
-| startup | <= 1000 | 314.7 | 353.7 | 247.4 | us |
-| model_bw | <= 10 | not measured | not measured | not measured | % |
-| offset_nominal | <= 0.6 | 0.005318 | 0.07236 | 0.1187 | mV |
-| idd_corners | <= 300 | 277.5 | 275 | 278.4 | uA |
-| trim_zero | >= -6 and <= 6 | 2.657 | -2.325 | 0.312 | % |
-| servo_corner_low | >= 1 | 1.721 | 1.611 | 1.832 | kHz |
-| servo_corner_high | <= 8 | 3.834 | 3.273 | 4.581 | kHz |
+| row | limit | tt | slow | fast | tt | slow | fast | unit |
+|---|---|---|---|---|---|---|---|---|
+| zt_mid | >= 90 | 92.32 | 93.18 | 91.21 | 92.32 | 93.18 | 91.21 | dBohm |
+| bw | >= 7 | 9.578 | 10.97 | 7.756 | 10.2 | 11.65 | 8.253 | MHz |
+| peaking | <= 1.5 | 0.04657 | 0.3054 | 0 | 0.05667 | 0.3368 | 0 | dB |
+| noise | <= 15 | 11.09 | 10.04 | 11.97 | 11.57 | 10.49 | 12.37 | nA |
+| noise_stretch (stretch) | <= 10 | 11.09 | 10.04 | 11.97 | 11.57 | 10.49 | 12.37 | nA |
+| eye | >= 50 | 71.82 | 77.32 | 64.41 | 72.61 | 78.27 | 67.52 | % |
+| function_tt | <= 0 | 0 | not held here | not held here | 0 | not held here | not held here |  |
+| function | <= 0 | 0 | 0 | 0 | 0 | 0 | 0 |  |
+| zt_flat | <= 1 | 0.0048 | 0.0105 | 0.0026 | 0.0049 | 0.0102 | 0.003 | dB |
+| zt_flat50 (stretch) | <= 1 | 0.1865 | 5.48 | 3.865 | 0.1849 | 5.605 | 3.944 | dB |
+| offset | <= 0.6 | 0.2576 | 0.2222 | 0.312 | 0.4414 | 0.3653 | 0.5333 | mV |
+| idd | <= 300 | 294.2 | not held here | not held here | 294.2 | not held here | not held here | uA |
+| pm_diff | >= 45 | 49.42 | 49.18 | 49.91 | 45.36 | 45.26 | 45.77 | deg |
+| pm_cm | >= 45 | 83.72 | 80.13 | 91.78 | 86.83 | 82.07 | 95.75 | deg |
+| pm_servo | >= 60 | 80.23 | 80.39 | 79.85 | 80.23 | 80.39 | 79.84 | deg |
+| startup | <= 1000 | 336.1 | 352.8 | 226.6 | 283.3 | 348 | 239.6 | us |
+| model_bw | <= 10 | not measured | not measured | not measured | not measured | not measured | not measured | % |
+| logic_bench | <= 0 | not measured | not held here | not held here | not measured | not held here | not held here |  |
+| logic_reset | <= 0 | not measured | not held here | not held here | not measured | not held here | not held here |  |
+| flow_violations | <= 0 | not measured | not held here | not held here | not measured | not held here | not held here |  |
+| flow_slack_slow | >= 0 | not measured | not held here | not held here | not measured | not held here | not held here | ns |
+| flow_slack_fast | >= 0 | not measured | not held here | not held here | not measured | not held here | not held here | ns |
+| offset_nominal | <= 0.6 | 0.03323 | 0.003817 | 0.07043 | 0.03322 | 0.003948 | 0.07059 | mV |
+| idd_corners | <= 300 | 294.2 | 293.2 | 295.2 | 294.2 | 291.6 | 296.5 | uA |
+| trim_zero | >= -6 and <= 6 | 0.9537 | 1.478 | -0.3046 | 0.9537 | 1.478 | -0.3046 | % |
+| servo_corner_low | >= 1 | 1.788 | 1.672 | 1.914 | 1.789 | 1.673 | 1.915 | kHz |
+| servo_corner_high | <= 8 | 3.869 | 3.313 | 4.626 | 3.87 | 3.313 | 4.628 | kHz |
+| psrr | <= 2.5 | 0.9341 | 1.889 | 1.894 | 1.026 | 2.174 | 2.113 | nA/mV |
 
-The thinnest margins are the slow corner's eye (50.7%), the slow corner's differential phase margin (46.8 deg, at CT code 0) and the fast corner's bandwidth (7.13 MHz). The stretch rows are printed and gate nothing. Noise of 10 nA is met at typical only, and the 50 uA ambient spread is met at typical only. At 50 uA the P sink cannot follow, since its 27 kOhm of degeneration would drop 1.4 V at 51 uA, more than the 0.8 V at the input.
+The extracted core costs about 4 degrees of differential phase margin and adds bandwidth, because its wiring makes the loop peak a little more. The thinnest margins are the differential phase margin at the highest-boost code (45.3 degrees, slow), the offset (0.53 mV against 0.6, fast) and the supply rejection at slow and fast (2.2 nA per mV, stated limit 2.5). The supply current is 294 uA at typical and 296.5 uA at fast. The stretch rows are printed and gate nothing: noise of 10 nA is not met, and the 50 uA ambient spread is met at typical only.
+
+The design targets for margin before extraction (eye 55%, 7.5 MHz, peaking 1.2 dB, 50 degrees at every corner and crossing) are not all reached: the worst eye is 50.2% at ff, 85 C, 1.7 V with high passives, the worst bandwidth 7.08 MHz at the cold crossings with low passives, and the worst phase margin 45.3 degrees. The attempts and their figures are in doc/failures.md.
 
 ![Equalized response and CT code 0](doc/plots/ac_response.png)
 
 ![Eye at the typical corner](doc/plots/eye.png)
 
-Both plots are from the same run at the typical corner with 20 uA of ambient light, drawn by `make plots`.
+Both plots are from the extracted run above, at the typical corner with 20 uA of ambient light, drawn by `python3 tools/plots.py`.
+
+## Crossings and mid-step cases
+
+`signoff/crossings.toml` runs the ac and eye benches in CI at the seven crossings of the specification's ranges and at six mid-step cases: the sign-off corners at the temperatures where the trim puts the zero 1.8 to 2.7% from the LED pole on either side of a code change (tt at 2.5 and 5 C, slow at 62.5 and 65 C, fast at 25 and 27.5 C). Its rows are trim_zero, bw, peaking, eye and function with the specification's limits. doc/crossings.md holds one run of it on the extracted core. Every row is met there; the thinnest are the eye at ff, 85 C, 1.7 V with high passives (50.2%) and the bandwidth at the cold crossings with low passives (7.08 to 7.11 MHz).
+
+## Headroom
+
+`make headroom` takes an operating point at every corner, crossing and mid-step case on the schematic and prints the margin of every current source, cascode and amplifying device above its saturation voltage (doc/headroom.md). Every device keeps 100 mV or more except at two crossings:
+
+- ff, 85 C, 1.7 V with high passives: the servo's cascodes 38 mV and the OTA's cascodes 48 mV, because the 210 kOhm that sets the folding sources' drop is high there. This crossing also has the lowest eye (50.2%). The offset bench is not run at the crossings, so the servo's loss of first-stage gain there is not measured.
+- ss, -40 C, 1.7 V with low passives: the OTA's folding sources 87 mV, because the same resistor is low there.
+
+A larger drop for the folding sources trades the one against the other; the OTA tail, the reason for the review's finding, now keeps 108 mV at the slow corner.
+
+## Layout
+
+The core is drawn by `layout/iritia_core.py` with gdstk, from kit devices made by Magic's generators (`layout/kit.py`), and placed and wired by the scripts of each block (`layout/ota.py`, `layout/cmfb.py`, `layout/tnet.py`). The input pair is common-centroid (ABBA fingers with dummies), the CMFB's sense pairs share one row mirrored about its centre, and the two T-networks are mirrored about the centre line, with each MIM's bottom plate on the node the schematic puts second. The MIMs' top-plate vias cover a fifth of the plate along the edge where their wiring arrives, because Magic counts the met4 over met3 inside a MIM as capacitance on top of the model and full coverage overstated each capacitor by about 4%.
+
+The core is 227.3 by 134.5 um (30,571 um2). `signoff/core.toml` checks it alone: zero DRC errors in KLayout's deck and Magic's rules, an LVS match, and the core's open-loop differential gain at 1 kHz (37.8 dB worst, fast, against a 32 dB row). `make layout` writes build/gds/iritia_core.gds; no GDS or extraction output is committed.
+
+![Core layout](doc/plots/core_layout.png)
 
 ## Pins
 
 | pin | direction | use |
 |---|---|---|
 | avdd, avss | supply | 1.7 to 1.9 V |
-| inp | input | photodiode anode; the cathode returns to avdd |
-| inn | input | dummy input with an on-chip 4 pF to avdd, no outside load |
+| vpd | output | filtered supply for the photodiode's cathode, 5 kOhm and 40 pF from avdd |
+| inp | input | photodiode anode; the cathode returns to vpd |
+| inn | input | dummy input with an on-chip 4 pF to vpd, no outside load |
 | outp, outn | output | differential output, each into a 200 fF sampling capacitor |
 | iref | input | reference current, 5 uA sunk from a source tied to avdd |
 | rt1, rt0 | input | RT code, static CMOS levels; higher codes raise the boost |
@@ -71,23 +101,29 @@ Both plots are from the same run at the typical corner with 20 uA of ambient lig
 
 | cell | file | content |
 |---|---|---|
-| `iritia_rx` | cells/iritia_rx.spice | top level, dummy 4 pF MIM on `inn` |
+| `iritia_rx` | cells/iritia_rx.spice | top level, joins the loop-break pins |
+| `iritia_channel` | cells/iritia_channel.spice | core, servo, bias, dummy 4 pF MIM on `inn`, vpd filter |
+| `iritia_core` | cells/iritia_core.spice | the drawn core: OTA, CMFB and both T-networks |
 | `iritia_ota` | cells/iritia_ota.spice | fully differential folded cascode, NMOS input pair |
-| `iritia_cmfb` | cells/iritia_cmfb.spice | differential-difference pair, vcm from an avdd/2 divider |
-| `iritia_tnet` | cells/iritia_tnet.spice | RF1, RF2, CF, two binary CT segments, RT base and two binary segments |
-| `iritia_servo` | cells/iritia_servo.spice | active-RC integrator, P and N sinks |
+| `iritia_cmfb` | cells/iritia_cmfb.spice | differential-difference pair, vcm from a 0.56 avdd divider |
+| `iritia_tnet` | cells/iritia_tnet.spice | RF1, RF2, leads across each, CT code 0 lead, three CT segments, RT base and two binary segments |
+| `iritia_servo` | cells/iritia_servo.spice | active-RC integrator with an NMOS output stage, alike P and N sinks |
 | `iritia_bias` | cells/iritia_bias.spice | mirror tree from `iref` |
 
-The ports are those of the plan. The servo's input resistors are 2.4 MOhm rather than about 1 MOhm, because they are also the integrator's input resistors, and a larger value keeps the integrating capacitors at 20 pF.
+## T-network and trim
+
+Codes 1, 2 and 3 give C0 + C1, C0 + C2 and C0 + C1 + C2, in ratios of 1, 1.24 and 1.54. C0 is switched in by either CT bit through two parallel switches, so code 0 alone opens every segment. Each CT step then equals four RT steps, and the twelve peaking codes put their zeros 3.8 to 6.0% apart over a span of 1.72 at typical (trim printout of the extracted run above), so the nearest zero is within 3.0% of the LED pole over the whole table. The boost runs from 2.17 at RT code 0 to 2.70 at RT code 3.
+
+The trim searches a test copy of `iritia_tnet` (`benches/trim.inc`). It takes the shunt current as the difference of the currents at both ends of the copy, because the leads across RF1 and RF2 carry part of them. With the drawn core the copy stays the schematic; the extracted core's MIMs are within about 1% of it after the via change above.
 
 ## Building and checking
 
 Two commands do everything on a fresh machine:
 
 - `make signoff` runs every bench at every corner and prints the specification table.
-- `make test` runs the measurement code's tests (pytest), then `signoff run` on each configuration in `signoff/`.
+- `make test` runs the measurement code's tests (pytest), draws the core, then runs `signoff run` on each configuration in `signoff/`: `iritia.toml` (every row of the specification and the project's rows, with the extracted core), `crossings.toml` (the crossings and mid-step cases) and `core.toml` (the drawn core alone, kind analog).
 
-`.ci/run` installs what these need (Python packages into `.pydeps` inside the clone) and calls `make test`.
+`.ci/run` installs what these need (Python packages into `.pydeps` inside the clone; ngspice, Magic, netgen and KLayout from Debian where missing) and calls `make test`. A whole CI run took WALLTIME of wall time on 8 cores.
 
 The project needs `signoff`, the sign-off command of this design flow. It judges every row of the specification from the project's own benches. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed items, all of which are listed in `signoff/pending`.
 
@@ -97,13 +133,15 @@ Other targets:
 |---|---|
 | `make gmid` | gm/ID tables of nfet_01v8 and pfet_01v8 from ngspice sweeps at the three corners (build/gmid/gmid.csv); `python3 tools/gmid.py --lookup nfet tt 0.5 20` reads one point |
 | `make sim BENCH=eye CORNER=tt` | one bench at one corner |
-| `make crossings` | the benches at the crossings of the specification's ranges, recorded in doc/crossings.md |
+| `make layout` | build/gds/iritia_core.gds |
+| `make crossings` | one run of `signoff/crossings.toml`, recorded in doc/crossings.md |
+| `make headroom` | the saturation margins of doc/headroom.md |
 | `make prbs` | regenerates benches/prbs7.inc |
-| `make plots` | doc/plots/ from the last sign-off run |
+| `make plots` | doc/plots/ from the last sign-off run and the layout |
 
 ## Benches and measurement
 
-Each bench is a plain ngspice deck in `benches/` around the fixture `benches/fixture.inc`: the supply, the 5 uA reference with 10 MOhm, the photodiode (4 pF and its photocurrents), the LED pole as a noiseless RC at `fled`, the code pins through 1 kOhm and 200 fF MIM loads. Every deck trims first through `benches/trim.inc`, which measures RT and CT of each code on a test copy of the T-network and sets the code whose zero is nearest the LED pole in log frequency.
+Each bench is a plain ngspice deck in `benches/` around the fixture `benches/fixture.inc`: the supply, the 5 uA reference with 10 MOhm, the photodiode (4 pF from vpd and its photocurrents), the LED pole as a noiseless RC at `fled`, the code pins through 1 kOhm and 200 fF MIM loads. Every deck trims first through `benches/trim.inc`.
 
 | bench | figures |
 |---|---|
@@ -113,26 +151,42 @@ Each bench is a plain ngspice deck in `benches/` around the fixture `benches/fix
 | ambient | zt_spread_db (0 to 20 uA), zt_spread50_db (0 to 50 uA) |
 | offset | vod_abs_mv after 50 us from the operating point |
 | supply | idd_ua over the last 5 us of 20 us |
-| loops | pm_diff_deg, pm_cm_deg, pm_servo_deg, each the worst of all 16 codes (Middlebrook's double injection) |
+| loops | pm_diff_deg, pm_cm_deg, pm_servo_deg, each the worst of all 16 codes (Middlebrook's double injection at the channel's loop-break pins) |
+| psrr | psrr_na_per_mv: the differential output per mV of avdd ripple from 10 kHz to 30 MHz, over the mid-band transimpedance, with the photodiode at 3.6 and 4.4 pF |
 | startup | settle_us from a 10 us supply ramp at 20 uA ambient, against an operating point at full supply; step_us after a 0 to 20 uA ambient step |
+| headroom | headroom_min_mv and every device's margin, schematic only (`make headroom`) |
+| core_gain | the OTA's open-loop differential gain inside the core at 1 kHz (`signoff/core.toml`) |
 
 Eye, bandwidth, peaking, noise, settling and loop margins are measured from the raw files by the Python package `measure/`, run as each bench's post step. It reads the raw files with a short numpy reader of its own rather than spicelib. spicelib 1.6.4 reads well-formed files correctly but trusts the header when header and data disagree: a transient whose header declares half its points reads as half the run, a missing variable line shifts the columns, and a short first plot of an appended file goes unnoticed. Our reader checks every data block against its header and stops the post with an error instead.
 
+## Planted faults
+
+| fault | patch | caught by |
+|---|---|---|
+| servo sense inputs swapped | tests/faults/servo_sense_swapped.patch | row offset_nominal (`signoff/iritia.toml`) |
+| a CT switch gate crossed to the other bit | tests/faults/layout_crossed_ct_gate.patch | LVS of the core (`signoff/core.toml`) |
+
 ## Status
 
-Every figure above comes from the schematic with estimated wire loads. The drawn core, the Verilog-A model and the planted faults are not built yet. `signoff/pending` lists them with every row not yet met.
+Every row of the specification that has its part built is met on the extracted core at the three sign-off corners, and the crossing configuration's rows are met. Not built yet, and listed in `signoff/pending`: the Verilog-A model and its bench (row model_bw), the PRBS15 eyes and trim sweep on the model, the power-down pin with its sequencer, bench, reset test and OpenROAD flow (rows logic_bench, logic_reset, flow_violations, flow_slack_slow, flow_slack_fast), the circuit fault that moves a figure of the model, the logic fault, and the datasheet.
 
-The crossings of the specification's ranges (slow and hot, fast and cold at 1.7 V, fast and hot at 1.7 V with low and with high passives, fast with high passives, slow and cold with low passives, cold with low passives) were run once with `make crossings` and are recorded in doc/crossings.md. Loops, start-up, noise and the 0 to 20 uA transimpedance spread hold at all of them. The two-bit trim table does not reach their RC spread: at hot crossings with high passives the nearest zero is 8.6 to 9.7% below the LED pole and the eye closes to 22 to 27% (no bit errors), and at cold crossings with low passives it is 6.6 to 8.1% above and the bandwidth falls to 6.83 to 6.90 MHz. These stay open in `signoff/pending`.
-
-Design failures met while building, with their causes and fixes, are in doc/failures.md. The faults found in the plan before design, and the test or run that covers each, are in doc/design_review.rst.
+Design failures met while building, with their causes and fixes, are in doc/failures.md. The faults found in the plan and in the first cut, and the test or run that covers each, are in doc/design_review.rst.
 
 ## Changes from the reference design
 
 The T-network equalizer comes from a single-ended TIA in 0.35 um CMOS with a cascoded inverter core and triode MOS control of RT and CT (A Low-Noise Equalizing Transimpedance Amplifier for LED-Limited Visible Light Communication, section 2). For 1.8 V SKY130 devices we changed the following.
 
 - The core is a fully differential folded cascode with NMOS inputs and a continuous-time CMFB, so supply and substrate noise reach the output as common mode.
-- The second input carries a 4 pF dummy that matches the photodiode, so noise from neighbouring logic also arrives as common mode.
-- RT and CT are binary segments of res_high_po and MIM switched by code pins instead of triode devices. The trim is then repeatable, and the switches sit at 0 V with the full supply on their gates.
+- The second input carries a 4 pF dummy that matches the photodiode, and both return to vpd, so supply ripple and noise from neighbouring logic arrive as common mode.
+- RT and CT are segments of res_high_po and MIM switched by code pins instead of triode devices. The trim is then repeatable, and the switches sit at 0 V with the full supply on their gates.
 - A servo removes up to 20 uA of ambient photocurrent and the output offset of either sign.
-- The mid-band gain is RF1 + RF2 = 42 kOhm (92.5 dBOhm) with no main amplifier or CTLE after the TIA.
-- The input pair runs at 2.2 mS instead of the plan's 1.0 to 1.5 mS. With the boost, the feedback impedance above the zero is 2.2 to 2.8 times RF, which pulls the closed-loop TIA poles down, and the plan's gm left the 28 Mb/s eye at 33% (`make sim BENCH=eye CORNER=tt` on the first cut). CF is 0.048 pF, and 128 kOhm across the outputs keeps the phase margin at CT code 0.
+- The mid-band gain is RF1 + RF2 = 42 kOhm (92.3 dBOhm) with no main amplifier or CTLE after the TIA.
+- The input pair runs at 2.3 mS. With the boost, the feedback impedance above the zero is 2.2 to 2.7 times RF, which pulls the closed-loop TIA poles down.
+
+## Departures from the specification's architecture
+
+- The servo's transconductor is its 2.4 MOhm input resistors into an active-RC integrator, not a subthreshold transconductor. They isolate the outputs and make the integrator linear over the whole swing, so start-up slews in well under 1 ms.
+- The servo steers the P sink only. The N sink is alike to it (100/1 um with 27 kOhm) and its gate sits at the standing current of a replica through the same 270 kOhm and 20 pF filter. The servo's NMOS output stage rests on avss, so neither gate carries supply ripple, and steering the N sink as well would need a second output of the opposite sign for no gain in rejection. Offset of either sign is nulled by the P sink moving about its 1 uA standing current.
+- The lead capacitance is split: 0.048 pF across RF1, 0.025 pF across RF2, and a lead across RF2 that two series PMOS switches connect at CT code 0 only. A single CF across the whole T-network meets the boosted feedback impedance and closed the eye at the hot corners.
+- `iritia_tnet` has an avdd port for the code-0 lead's switches, and `iritia_rx` a vpd pin.
+- The vcn reference has no cascode, because three devices in series do not fit 1.7 V at the hot corners.

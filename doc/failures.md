@@ -15,8 +15,8 @@ Each entry is a case where a block or bench did not work, with its cause and the
 
 - **Eye of 27 to 31% at the hot crossings with high passives, zero within 2% of the pole.** The first cut blamed the trim table for this, but with the new table the eye stayed there whatever code was forced. At 85 C the input pair's gm is 16% below typical and the resistors are 18% high, and the whole CF across the boosted T-network made a pole at 1/(2 pi Zf CF) near 20 MHz. A linear eye computed from the ac response matched the transient eye within 0.3 points, which made each trial a 14 s sweep. CF now sits across RF1 only (0.048 pF) with 0.025 pF across RF2, the tail carries 8% more, and the eye is 50 to 57% there.
 - **Phase margin of 32 to 43 degrees at CT code 0 with the lead across RF1 only.** With J floating, RF2 is left without a lead. A lead across RF2 of the size CT code 0 needs loads the output at every other code and cost 10 eye points. It is now switched in at CT code 0 only, through two series PMOS switches whose channel sits at avdd, one gated by each CT bit.
-- **Bandwidth of 6.85 to 6.99 MHz at the cold crossings with low passives.** These pick the lowest boost, where the T-network pole is near 6.7 MHz. Tried first: 0.3 pF switched from J to avss at RT code 0 only (7.7 MHz, but it bent the trim table and its pseudo-resistor nodes failed the operating point at the slow corner), then a lower boost window of 1.9 to 2.5 (6.35 MHz). The fix was a shorter second RT segment, so the lowest boost is 2.23 and the cold crossings reach 7.04 to 7.13 MHz. The 7.5 MHz design target is not reached.
-- **Phase margin of 44 to 46 degrees at the highest boost code (RT 3, CT 1).** Tried: the output resistor from 128 to 110 kOhm (1.2 degrees more, 2.6 eye points less at the hot crossings, kept), a boost window topped at 2.7 (the table then spanned 1.63 and missed the cold crossings by 5.6%), and a lead across RF2 switched by rt1 through an NMOS whose channel sits at avss (its operating point failed at the slow corner). The 50 degree design target is not reached.
+- **Bandwidth of 6.85 to 6.99 MHz at the cold crossings with low passives.** These pick the lowest boost, where the T-network pole is near 6.7 MHz. Tried first: 0.3 pF switched from J to avss at RT code 0 only (7.7 MHz, but it bent the trim table, since it adds to CT at the RT code 0 codes only), then a lower boost window of 1.9 to 2.5 (6.35 MHz). The fix was a shorter second RT segment (lowest boost 2.23, 7.04 to 7.13 MHz with estimated wire loads). With the drawn core extracted the cold crossings reach 7.08 to 7.11 MHz at a lowest boost of 2.17, which the final table uses to keep the hot end's zero near the pole. The 7.5 MHz design target is not reached.
+- **Phase margin of 44 to 46 degrees at the highest boost code (RT 3, CT 1).** Tried: the output resistor from 128 to 110 kOhm (1.2 degrees more, 2.6 eye points less at the hot crossings, kept), a boost window topped at 2.7 (the table then spanned 1.63 and missed the cold crossings by 5.6%), and a lead across RF2 switched by rt1 through an NMOS whose channel sits at avss through long NMOS resistors (the operating point failed at the slow corner, where the kit's nfet_01v8 of 0.42/20 um gives no valid result, and with 8 um long resistors the branch loaded J enough to bend the trim table). The 50 degree design target is not reached.
 
 ## Trim
 
