@@ -34,7 +34,8 @@ xrtopp avdd foldp avss sky130_fd_pr__res_high_po w=1.1 l=1802
 
 * CASCODES
 * A cascode threshold shift moves its folding node and so the resistor current,
-* 0.09 mV at the input per mV. 256 um2 each keeps that to 0.05 mV sigma.
+* 0.09 mV at the input per mV. 256 um2 each keeps that to 0.05 mV sigma. Low-
+* threshold devices keep vcp, and the sink under it, above saturation at slow.
 xmcasn mirror vcp foldn avdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 nf=2 ad=2.32 as=4.64 pd=18.3 ps=36.6
 xmcasp stage1 vcp foldp avdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 nf=2 ad=2.32 as=4.64 pd=18.3 ps=36.6
 
@@ -60,7 +61,7 @@ xmrepsink vcp vbn avss avss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4
 * NMOS common source with a PMOS source load. Above the amplifier's unity gain the
 * Miller capacitor ties the output to the NMOS gate, so the output rests on avss
 * rather than following avdd, and the sink gates carry no supply ripple.
-* 1 uA in moderate inversion, about 20 uS; stage1 sits 0.3 V above the mirror sources
+* 1 uA in moderate inversion
 xmout out stage1 avss avss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 1 uA from ibs
 xmoutsrc out ibs avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
