@@ -34,8 +34,8 @@ xrtopp avdd foldp avss sky130_fd_pr__res_high_po w=1.1 l=1802
 
 * CASCODES
 * A cascode threshold shift moves its folding node and so the resistor current,
-* 0.09 mV at the input per mV. 256 um2 each keeps that to 0.05 mV sigma. Low-
-* threshold devices keep vcp, and the sink under it, above saturation at slow.
+* 0.09 mV at the input per mV. 256 um2 each keeps that to 0.05 mV sigma.
+* Low-threshold devices keep vcp, and the sink under it, above saturation at slow.
 xmcasn mirror vcp foldn avdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 nf=2 ad=2.32 as=4.64 pd=18.3 ps=36.6
 xmcasp stage1 vcp foldp avdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 nf=2 ad=2.32 as=4.64 pd=18.3 ps=36.6
 

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a case where a block or bench did not work, with its cause and the fix. The figures come from the design as it stood then. Channel figures are from `make sim BENCH=... CORNER=...` runs of the project's benches, and block figures from decks that simulated one block with ideal parts around it, outside the repository.
+Each entry is a case where a block or bench did not work, with its cause and the fix. The figures come from the design as it stood then. Channel figures are from `signoff sim` runs of the project's benches, some of them on copies of the cells or with a code forced after the trim, and block figures from decks that simulated one block with ideal parts around it, outside the repository. The linear eyes were computed outside the repository from the ac bench's LED response and a periodic PRBS7 pattern.
 
 ## Amplifier core
 
