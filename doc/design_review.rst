@@ -73,16 +73,18 @@ added cases 8 to 10.
      - Every RT code keeps the boost between 2.2 and 2.85, the table holds a zero
        within 6% of 3 MHz at every corner, and the 1.6 to 4.4 MHz reach is stated.
      - Every bench prints the trimmed code, its zero error and boost; rows bw,
-       peaking and trim_zero at every corner; the crossing runs, where the table
-       misses by 6.6 to 9.7% and the over-equalized crossings lose the eye (listed
-       as open); the model's trim sweep (not built yet).
+       peaking and trim_zero at every corner; ``signoff/crossings.toml``, where the
+       first cut's table missed by 6.6 to 9.7% and the revised one of case R1
+       meets every row; the model's trim sweep (not built yet).
    * - 7
      - With RF1 + RF2 = 40 kOhm, low resistors at -40 C and the OTA's 1/gm leave
        90.2 dBOhm against 90.
      - moderate
      - RF1 = RF2 = 21 kOhm, 90.6 dBOhm at that crossing.
-     - ``ac`` bench, row zt_mid at every corner; the crossing runs, where res low
-       and cold gives 90.69 dBOhm (cold_rlow) and 90.63 dBOhm (slow_rclow).
+     - ``ac`` bench, row zt_mid at every corner. The crossing configuration
+       carries no zt_mid row; its ac runs print the figure, and res low and cold
+       give 90.63 dBOhm at slow_rclow, 90.72 at cold_rlow and 90.79 at fast_cold
+       in the CI run of 2026-12-21 23:10 UTC.
    * - 8
      - The start-up figure took the last sample as the final value, so a servo
        stuck at a rail, or one still slewing when the run ends, passed.

@@ -3,7 +3,7 @@ import sys
 import gdstk
 
 from layout import kit
-from layout.ota import COLUMN, COLUMN_PITCH, RAIL, RING_REACH, ROW_GAP, FingerRow, ResistorChain, column, rail, reach
+from layout.rows import COLUMN, COLUMN_PITCH, RAIL, RING_REACH, ROW_GAP, FingerRow, ResistorChain, column, rail, reach
 
 # SIZES
 SENSE_W, SENSE_L = 5, 0.25
