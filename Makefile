@@ -6,7 +6,7 @@ CORNER ?= tt
 
 export PYTHONPATH := $(CURDIR)/.pydeps:$(CURDIR)
 
-.PHONY: gmid sim signoff test unit layout prbs plots crossings headroom clean
+.PHONY: gmid sim signoff test unit layout prbs plots crossings headroom datasheet clean
 
 gmid:
 	python3 tools/gmid.py --out build/gmid
@@ -31,7 +31,7 @@ prbs:
 	python3 tools/prbs_pwl.py > benches/prbs7.inc
 
 plots:
-	python3 tools/plots.py build/signoff/iritia/spec/ac/tt_iamb_2e-05 build/signoff/iritia/spec/eye/tt doc/plots
+	python3 tools/plots.py build/signoff/iritia/spec doc/plots
 	$$PYTHON_EXE layout/plot_core.py build/gds/iritia_core.gds doc/plots/core_layout.png
 
 # The crossing configuration's rows, one run, as doc/crossings.md.
@@ -49,5 +49,12 @@ headroom:
 	for corner in $(CROSSING_CORNERS); do signoff sim signoff/crossings.toml headroom --schematic --corner $$corner --out build/headroom/$$corner || exit 1; done
 	python3 tools/headroom_table.py build/headroom > doc/headroom.md
 
+# The electrical characteristics of the datasheet; RUN names the runs that made them.
+RUN ?= the last runs of signoff/iritia.toml and signoff/crossings.toml
+datasheet:
+	python3 tools/datasheet_table.py doc/datasheet.md --run "$(RUN)" build/signoff/iritia/spec/values.csv build/signoff/crossings/spec/values.csv
+
 clean:
 	rm -rf build
+
+include mk/model.mk mk/logic.mk

@@ -6,10 +6,10 @@
 
 vsupply avdd 0 dc {vdd}
 iref avdd iref dc 5u
-xbias iref vbn vbp vcn vcp ibs avdd 0 iritia_bias
+xbias iref vbn vbp vcn vcp ibs avdd avdd 0 iritia_bias
 .include $ROOT/cells/iritia_bias.spice
 
-xcore inp inn gp gn outp outn cmc cmo rt0 rt1 ct0 ct1 vbn vbp vcn vcp avdd 0 iritia_core
+xcore inp inn gp gn outp outn cmc cmo rt0 rt1 ct0 ct1 vbn vbp vcn vcp avdd avdd 0 iritia_core
 vcmloop cmo cmc dc 0
 
 * LOOP BREAK

@@ -4,20 +4,26 @@
 .param ledgain = 86.4e-9
 
 .include $ROOT/benches/prbs7.inc
-xdut avdd 0 vpd inp inn outp outn iref rt0 rt1 ct0 ct1 iritia_rx
+xdut avdd 0 dvdd 0 vpd inp inn outp outn iref rt0 rt1 ct0 ct1 pd clk rst_n ready iritia_rx
 .include $ROOT/cells/iritia_rx.spice
+.include $ROOT/cells/iritia_seq.spice
 .include $ROOT/cells/iritia_channel.spice
 .include $ROOT/cells/iritia_core.spice
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/trim.inc
+
+* KLU solves the channel with the sequencer's standard cells in about 70% of the
+* time that SPARSE 1.3 takes.
+.option klu
 
 .control
 set num_threads=1
 save v(outp) v(outn)
 
 * one PRBS7 period to settle, two to measure (381 bits of 35.714 ns), and a
-* margin for the latency and phase search past the last bit
-tran 0.1n 13.8u 0 0.2n
+* margin for the latency and phase search past the last bit. Steps of 0.5 ns read
+* the opening within 0.02 points of steps of 0.2 ns.
+tran 0.1n 13.8u 0 0.5n
 write eye.raw v(outp) v(outn)
 .endc
 .end

@@ -5,6 +5,20 @@ vsupply avdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 iref avdd iref dc 5u
 rref avdd iref 10meg
 
+* LOGIC SUPPLY AND PINS
+* rst_n low through 1 kOhm holds the sequencer in its reset state, which runs the
+* channel, so every flip-flop has one operating point.
+.param dvdd = {vdd}
+vdsupply dvdd 0 dc {dvdd} pwl(0 {dvdd} 1 {dvdd})
+vrst_n rst_n_drive 0 dc 0
+vpd pd_drive 0 dc 0
+vclk clk_drive 0 dc 0
+rrst_n rst_n_drive rst_n 1k
+rpd pd_drive pd 1k
+rclk clk_drive clk 1k
+* next-stage input on ready
+cready ready 0 5f
+
 * PHOTODIODE
 * Cathode on vpd, anode on inp, 4 pF junction. Ambient and data are both
 * photocurrents into inp.

@@ -6,8 +6,10 @@
 * CHANNEL WITH LOOP PROBES
 * The channel opened at its loop-break pins by 0 V probes, with a current injector
 * beside each (Middlebrook's double injection).
-xchannel avdd 0 vpd inp inn gatep gaten sinkp inn outp outn cmc_ota cmc iref rt0 rt1 ct0 ct1 iritia_channel
+xchannel avdd 0 vpd inp inn gatep gaten sinkp inn outp outn cmc_ota cmc iref rt0 rt1 ct0 ct1 bias_on hold fast iritia_channel
+xseq clk rst_n pd bias_on hold fast ready dvdd 0 iritia_seq
 .include $ROOT/cells/iritia_channel.spice
+.include $ROOT/cells/iritia_seq.spice
 .include $ROOT/cells/iritia_core.spice
 
 * differential: OTA gates from the T-network inputs

@@ -1,9 +1,11 @@
-.subckt iritia_bias iref vbn vbp vcn vcp ibs avdd avss
+.subckt iritia_bias iref vbn vbp vcn vcp ibs bias_on avdd avss
 
 * INPUT COMMON-MODE REPLICA
 * 1 uA divider at 0.535 avdd, the input common mode 40 mV under the outputs
 xrtop avdd vref avss sky130_fd_pr__res_high_po w=0.35 l=856
-xrbot vref avss avss sky130_fd_pr__res_high_po w=0.35 l=984
+xrbot vref vrefb avss sky130_fd_pr__res_high_po w=0.35 l=984
+* opens the divider in power-down, a few hundred Ohm under 1 MOhm
+xswref vrefb bias_on avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * NMOS REFERENCE
 * tail unit, 5 uA
@@ -41,6 +43,14 @@ xncn vcn vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=8 ad=0.464 as=0.464 pd=3.
 xnbs nbs vbn avss avss sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xnbsc ibs vref nbs avss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* POWER-DOWN
+* bias_on low pulls vbn to avss and vbp to avdd, which stops every mirror of the
+* channel. A reference current still applied then flows through xrfilt and xpdvbn.
+xinvp bias_off bias_on avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvn bias_off bias_on avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpdvbn vbn bias_off avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdvbp vbp bias_on avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * ESTIMATED WIRE LOADS
 * Estimates until the block is drawn, removed when the layout is extracted.
 cwvbn vbn avss 20f
@@ -48,4 +58,5 @@ cwvbp vbp avss 20f
 cwvcn vcn avss 20f
 cwvcp vcp avss 20f
 cwvref vref avss 5f
+cwbiason bias_on avss 5f
 .ends iritia_bias

@@ -1,9 +1,11 @@
-.subckt iritia_cmfb outp outn cmc vbn avdd avss
+.subckt iritia_cmfb outp outn cmc vbn bias_on avdd avss
 
 * VCM DIVIDER
 * 1 uA, 0.56 avdd, so the OTA tail keeps 100 mV above saturation at the slow corner
 xrtop avdd vcm avss sky130_fd_pr__res_high_po w=0.35 l=792
-xrbot vcm avss avss sky130_fd_pr__res_high_po w=0.35 l=1008
+xrbot vcm vcmb avss sky130_fd_pr__res_high_po w=0.35 l=1008
+* opens the divider in power-down
+xswdiv vcmb bias_on avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SENSE PAIRS
 * 2.5 uA a pair at about half the input-pair density, so the tails keep their slow-corner headroom

@@ -1,4 +1,4 @@
-.subckt iritia_servo outp outn snkp snkn ibs avdd avss
+.subckt iritia_servo outp outn snkp snkn ibs bias_on hold fast avdd avss
 
 * INPUT RESISTORS
 * The 2.4 MOhm resistors isolate the outputs and are the integrator's linear
@@ -7,10 +7,28 @@
 * 800 kOhm segment, 0.35 um wide for the least plate capacitance
 xrinp1 outp rinp1 avss sky130_fd_pr__res_high_po w=0.35 l=802
 xrinp2 rinp1 rinp2 avss sky130_fd_pr__res_high_po w=0.35 l=802
-xrinp3 rinp2 sump avss sky130_fd_pr__res_high_po w=0.35 l=802
+xrinp3 rinp2 rinp3 avss sky130_fd_pr__res_high_po w=0.35 l=802
 xrinn1 outn rinn1 avss sky130_fd_pr__res_high_po w=0.35 l=802
 xrinn2 rinn1 rinn2 avss sky130_fd_pr__res_high_po w=0.35 l=802
-xrinn3 rinn2 sumn avss sky130_fd_pr__res_high_po w=0.35 l=802
+xrinn3 rinn2 rinn3 avss sky130_fd_pr__res_high_po w=0.35 l=802
+
+* FAST ACQUIRE
+* Shorting the two inner segments makes the integrator three times faster. The
+* switches sit on the summing side, where the outputs do not see their capacitance.
+xfastpn rinp1 fast rinp3 avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfastpp rinp1 fast_n rinp3 avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfastnn rinn1 fast rinn3 avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfastnp rinn1 fast_n rinn3 avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* INPUT HOLD
+* Opening both inputs freezes the charge on both integrating capacitors, with the
+* amplifier biased or not. The summing nodes sit near 0.95 V, where a standard
+* 1.8 V pair conducts poorly when cold: the low-threshold PMOS keeps every
+* transmission gate here under 15 kOhm at ss, -40 C, 1.7 V.
+xholdpn rinp3 hold_n sump avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdpp rinp3 hold sump avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xholdnn rinn3 hold_n sumn avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdnp rinn3 hold sumn avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * INTEGRATING CAPACITORS
 * 20 pF with 2.4 MOhm puts the loop crossing near 2 kHz without ambient
@@ -87,20 +105,42 @@ xmbiasr nref ibs avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.
 * impedance and the same supply path. Its gate sits at the standing-current level
 * of a replica of the sink, through the same filter as the P sink's gate.
 xmnref nref nref nrefs avss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=14.5 as=14.5 pd=112 ps=112
-xrnref nrefs avss avss sky130_fd_pr__res_high_po w=1.41 l=116
-xrgaten nref gaten avss sky130_fd_pr__res_high_po w=0.35 l=270
+xrnref nrefs nrefr avss sky130_fd_pr__res_high_po w=1.41 l=116
+* replica of the sinks' source switches
+xswnref nrefr bias_on avss avss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.45 ps=22.9
+xholdrn nref hold_n nrefh avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdrp nref hold nrefh avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrgaten nrefh gaten avss sky130_fd_pr__res_high_po w=0.35 l=270
 xcgaten gaten avss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xmsnkn snkn gaten snkns avss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=14.5 as=14.5 pd=112 ps=112
-xrsnkn snkns avss avss sky130_fd_pr__res_high_po w=1.41 l=116
+xrsnkn snkns snknr avss sky130_fd_pr__res_high_po w=1.41 l=116
+xswsnkn snknr bias_on avss avss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.45 ps=22.9
 
 * P SINK
 * 270 kOhm and 20 pF filter the integrator noise above 30 kHz
-xrgatep out gatep avss sky130_fd_pr__res_high_po w=0.35 l=270
+xholdgn out hold_n outh avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdgp out hold outh avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrgatep outh gatep avss sky130_fd_pr__res_high_po w=0.35 l=270
 xcgatep gatep avss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * weak inversion up to 21 uA keeps 0.2 V of drain headroom at slow
 xmsnkp snkp gatep snkps avss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=14.5 as=14.5 pd=112 ps=112
 * 27 kOhm for 0.78 pA/rtHz, 0.62 V at 21 uA at slow
-xrsnkp snkps avss avss sky130_fd_pr__res_high_po w=1.41 l=116
+xrsnkp snkps snkpr avss sky130_fd_pr__res_high_po w=1.41 l=116
+* opens the sink in power-down, so the ambient current stays in the photodiode
+xswsnkp snkpr bias_on avss avss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.45 ps=22.9
+
+* CONTROL INVERTERS
+xinvholdp hold_n hold avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvholdn hold_n hold avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xinvfastp fast_n fast avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvfastn fast_n fast avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xinvbiasp bias_off bias_on avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvbiasn bias_off bias_on avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* OUTPUT STAGE OFF
+* Without bias the cascodes can lift stage1 and let xmout pull the integrator
+* output to avss, so stage1 is held low in power-down.
+xpdstage1 stage1 bias_off avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ESTIMATED WIRE LOADS
 * Estimates until the block is drawn, then removed. The MIM bottom plates are

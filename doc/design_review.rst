@@ -195,10 +195,19 @@ of that. Figures in the last column name the run that gave them.
    * - P2
      - A held servo state need not fit on waking.
      - serious
-     - Belongs to the power-down work.
-     - Not built yet; listed in ``signoff/pending``.
+     - In power-down the sinks' sources open and both inputs tie to ``vpd``. On
+       waking the sequencer holds the servo while the core starts, runs it three
+       times faster for 11 clock cycles and at its normal speed for 2 more, then
+       raises ``ready``. The counts cover an ambient change of 0 to 20 uA or 20 to
+       0 uA during power-down at every corner.
+     - ``wake`` bench and rows wake, wake_ready and idd_pd at every corner, with
+       the photodiode as a junction, a first power-up after reset and a 250 us
+       power-down.
    * - P3
      - A sequencer inside the channel leaves operating-point benches undefined.
      - serious
-     - Belongs to the power-down work.
-     - Not built yet; listed in ``signoff/pending``.
+     - Every flip-flop of ``iritia_seq`` has an asynchronous set or reset, and the
+       reset state runs the channel. Every bench that starts from an operating
+       point holds ``rst_n`` low through 1 kOhm in ``benches/fixture.inc``.
+     - The reset test in Icarus (row logic_reset), and every row at every corner
+       with the sequencer's gate-level netlist on transistors in the channel.

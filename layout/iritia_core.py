@@ -168,6 +168,7 @@ def iritia_core():
     kit.port(cell, "gp", ota_pins["inp"][0], *ota_pin["inp"])
     kit.port(cell, "gn", ota_pins["inn"][0], *ota_pin["inn"])
     kit.port(cell, "cmo", "met3", *cmfb_pin["cmc"])
+    kit.port(cell, "bias_on", "met3", *cmfb_pin["bias_on"])
     for name in ("cmc", "vbp", "vcp", "vcn"):
         kit.port(cell, name, ota_pins[name][0], *ota_pin[name])
     return cell

@@ -59,10 +59,10 @@ class FingerRow:
     gate contact sits below them. bands lists from the top the nets sharing each met2
     band over the diffusion; top and bottom list gate nets by met2 track, nearest first."""
 
-    def __init__(self, kind, w, l, strips, gates, body, bands, top=(), bottom=()):
+    def __init__(self, kind, w, l, strips, gates, body, bands, top=(), bottom=(), top_contacts=False):
         assert len(strips) == len(gates) + 1
         params = dict(w=w, l=l, nf=len(gates))
-        if l >= 0.26:
+        if l >= 0.26 or top_contacts:
             params.update(topc=1, botc=0)
         self.device = kit.nfet(**params) if kind == "n" else kit.pfet(**params)
         self.strips, self.gates, self.body = list(strips), list(gates), body

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ac, eye, loops, noise, prbs, settle
+from . import ac, eye, loops, noise, prbs, settle, wake
 from .errors import MeasureError
 from .rawfile import RawFileError, read_plot
 
@@ -131,12 +131,57 @@ def post_loops(folder):
     return lines
 
 
-BENCHES = {"ac": post_ac, "noise": post_noise, "eye": post_eye, "loops": post_loops}
+def post_wake(folder):
+    lines = []
+    run = read_plot(folder / "wake.raw")
+    time = run.scale
+    vod = run.vector("v(outp)") - run.vector("v(outn)")
+    ready = run.vector("v(ready)")
+    threshold = 0.5 * float(np.max(run.vector("v(dvdd)")))
+    pd_rises = wake.edges(time, run.vector("v(pd)"), threshold, rising=True)
+    pd_falls = wake.edges(time, run.vector("v(pd)"), threshold, rising=False)
+    resets = wake.edges(time, run.vector("v(rst_n)"), threshold, rising=True)
+    if resets.size != 1 or pd_falls.size != 2 or pd_rises.size != 2:
+        raise MeasureError(
+            f"wake.raw: expected one reset release and two power-down pulses, found {resets.size} and {pd_rises.size}"
+        )
+
+    # WAKE-UPS
+    # after reset, then after power-down with 0 to 20 uA and with 20 to 0 uA of ambient
+    names = ("after_reset", "light_rise", "light_fall")
+    starts = (resets[0], pd_falls[0], pd_falls[1])
+    ends = (pd_rises[0], pd_rises[1], time[-1])
+    worst = 0.0
+    early = 0
+    for name, start, end in zip(names, starts, ends):
+        result = wake.wake(time, vod, ready, start, end, threshold)
+        lines.append(figure(f"wake_{name}_us", result["wake"] * 1e6))
+        lines.append(figure(f"ready_{name}_us", result["ready"] * 1e6))
+        lines.append(figure(f"settled_{name}_us", result["settled"] * 1e6))
+        worst = max(worst, result["wake"])
+        early += int(result["early"])
+    lines.append(figure("wake_us", worst * 1e6))
+    lines.append(figure("ready_early", early))
+
+    # POWER-DOWN CURRENT
+    # the later half of each power-down interval, ambient on in one of them
+    idd = []
+    idd_digital = []
+    for start, end in zip(pd_rises, pd_falls):
+        middle = 0.5 * (start + end)
+        idd.append(-wake.mean_between(time, run.vector("i(vsupply)"), middle, end))
+        idd_digital.append(-wake.mean_between(time, run.vector("i(vdsupply)"), middle, end))
+    lines.append(figure("idd_pd_ua", max(idd) * 1e6))
+    lines.append(figure("idd_pd_dvdd_ua", max(idd_digital) * 1e6))
+    return lines
+
+
+BENCHES = {"ac": post_ac, "noise": post_noise, "eye": post_eye, "loops": post_loops, "wake": post_wake}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.post", description="figures of one signoff bench")
-    parser.add_argument("bench", choices=["ac", "noise", "eye", "startup", "loops"])
+    parser.add_argument("bench", choices=["ac", "noise", "eye", "startup", "loops", "wake"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder, $SIGNOFF_DIR by default")
     parser.add_argument("--step-start-us", type=float)
     args = parser.parse_args(argv)

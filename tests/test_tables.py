@@ -49,3 +49,44 @@ def test_headroom_log_without_margins_fails(tmp_path):
     log.write_text("ngspice: Error: no such device\n")
     with pytest.raises(SystemExit):
         headroom_table.page(tmp_path)
+
+
+DATASHEET_CONFIG = ('[[bench]]\nname = "ac"\n[[spec]]\nname = "bw"\nfigure = "ac.bw_mhz"\nmin = 7\nunit = "MHz"\n'
+                    '[[spec]]\nname = "model_bw"\nfigure = "model.bw_error_pct"\nmax = 10\nunit = "%"\n')
+DATASHEET_PARAMETERS = [("bw", "Equalized bandwidth", "3 MHz pole"), ("model_bw", "Model error", "3 MHz pole")]
+
+
+@pytest.mark.parametrize("order", [(8.3, 7.1), (7.1, 8.3)])
+def test_datasheet_min_typ_max_and_source(tmp_path, order):
+    import datasheet_table
+    config = tmp_path / "iritia.toml"
+    config.write_text(DATASHEET_CONFIG)
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\n"
+                      f"bw,tt iamb=0,9.5,MHz,extracted\nbw,slow iamb=0,{order[0]},MHz,extracted\n"
+                      f"bw,fast iamb=0,{order[1]},MHz,extracted\nmodel_bw,tt,3.2,%,extracted\n")
+    lines = datasheet_table.table(config, [values], DATASHEET_PARAMETERS).splitlines()
+    assert lines[2] == "| Equalized bandwidth | 3 MHz pole | 7.1 | 9.5 | 9.5 | >= 7 | MHz | extracted layout |"
+    assert lines[3] == "| Model error | 3 MHz pole | 3.2 | 3.2 | 3.2 | <= 10 | % | model |"
+
+
+def test_datasheet_unreadable_value_fails(tmp_path):
+    import datasheet_table
+    config = tmp_path / "iritia.toml"
+    config.write_text(DATASHEET_CONFIG)
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nbw,tt,fast,MHz,extracted\n")
+    with pytest.raises(SystemExit):
+        datasheet_table.table(config, [values], DATASHEET_PARAMETERS)
+
+
+def test_datasheet_needs_its_markers(tmp_path):
+    import datasheet_table
+    config = tmp_path / "iritia.toml"
+    config.write_text(DATASHEET_CONFIG)
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nbw,tt,9.5,MHz,extracted\n")
+    sheet = tmp_path / "datasheet.md"
+    sheet.write_text("# sheet\nno markers\n")
+    with pytest.raises(SystemExit):
+        datasheet_table.main(["--config", str(config), "--run", "a run", str(sheet), str(values)])

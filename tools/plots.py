@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draw the equalized AC response and the eye diagram of one signoff run."""
+"""Draw the typical curves of the datasheet from the run folders of one signoff run."""
 import argparse
 import sys
 from pathlib import Path
@@ -64,15 +64,69 @@ def plot_eye(run, out):
     plt.close(figure)
 
 
+def trimmed_code(run):
+    """The RT and CT codes that the trim printed in the run's log."""
+    codes = {}
+    for line in (run / "run.log").read_text().splitlines():
+        words = line.replace("=", " ").split()
+        if len(words) == 2 and words[0] in ("trim_rt_code", "trim_ct_code"):
+            codes[words[0]] = int(float(words[1]))
+    if len(codes) != 2:
+        raise SystemExit(f"{run / 'run.log'}: no trimmed code")
+    return codes["trim_rt_code"], codes["trim_ct_code"]
+
+
+def plot_ac_corners(spec, out, ambient):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        run = spec / "ac" / f"{corner}_iamb_{ambient}"
+        frequency, response = ac.differential(read_plot(run / "ac_led.raw"))
+        curve_frequency, curve_db = ac.normalised_db(frequency, response, "ac_led")
+        rt_code, ct_code = trimmed_code(run)
+        axes.semilogx(curve_frequency / 1e6, curve_db, label=f"{corner}, RT {rt_code}, CT {ct_code}")
+    axes.axhline(-ac.DROP_DB, color="gray", linestyle=":", linewidth=1)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("response re 100 kHz (dB)")
+    axes.set_ylim(-12, 4)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "ac_corners.png", dpi=DPI)
+    plt.close(figure)
+
+
+def plot_wake(run, out):
+    raw = read_plot(run / "wake.raw")
+    time = raw.scale * 1e6
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.4), sharex=True, height_ratios=(2, 1))
+    upper.plot(time, (raw.vector("v(outp)") - raw.vector("v(outn)")) * 1e3, linewidth=0.8)
+    upper.set_ylim(-20, 20)
+    upper.set_ylabel("differential output (mV)")
+    upper.grid(True, linewidth=0.3)
+    for name, offset in (("v(rst_n)", 4.0), ("v(pd)", 2.0), ("v(ready)", 0.0)):
+        lower.plot(time, raw.vector(name) + offset, linewidth=0.8, label=name[2:-1])
+    lower.set_yticks([])
+    lower.set_xlabel("time (us)")
+    lower.legend(fontsize=8, loc="upper right", ncol=3)
+    figure.tight_layout()
+    figure.savefig(out / "wake.png", dpi=DPI)
+    plt.close(figure)
+
+
+CORNERS = ("tt", "slow", "fast")
+AMBIENT = "2e-05"
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("ac_run", type=Path, help="run folder of the ac bench")
-    parser.add_argument("eye_run", type=Path, help="run folder of the eye bench")
+    parser.add_argument("spec", type=Path, help="the spec folder of a signoff run of signoff/iritia.toml")
     parser.add_argument("out", type=Path)
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
-    plot_ac(args.ac_run, args.out)
-    plot_eye(args.eye_run, args.out)
+    plot_ac(args.spec / "ac" / f"tt_iamb_{AMBIENT}", args.out)
+    plot_ac_corners(args.spec, args.out, AMBIENT)
+    plot_eye(args.spec / "eye" / "tt", args.out)
+    plot_wake(args.spec / "wake" / "tt", args.out)
     return 0
 
 

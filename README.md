@@ -1,6 +1,6 @@
 # iritia
 
-iritia is a fully differential optical receive channel for SKY130. A photodiode on `inp` sees the data of a phosphor-white LED through the LED's 3 MHz pole. A folded-cascode OTA with two T-network feedback paths turns the photocurrent into a differential voltage at 92 dBOhm and places a zero on the LED pole, so the equalized channel passes 28 Mb/s NRZ. A slow servo removes ambient photocurrent and output offset through two alike degenerated NMOS sinks on the inputs. The channel runs from one 1.7 to 1.9 V supply and one 5 uA reference, and draws about 0.53 mW.
+iritia is a fully differential optical receive channel for SKY130. A photodiode on `inp` sees the data of a phosphor-white LED through the LED's 3 MHz pole. A folded-cascode OTA with two T-network feedback paths turns the photocurrent into a differential voltage at 92 dBOhm and places a zero on the LED pole, so the equalized channel passes 28 Mb/s NRZ. A slow servo removes ambient photocurrent and output offset through two alike degenerated NMOS sinks on the inputs. The channel runs from one 1.7 to 1.9 V supply and one 5 uA reference, and draws about 0.53 mW. A power-down pin stops it, and a small sequencer on the node's 32.768 kHz clock brings it back and raises `ready` once the output has settled. The datasheet is doc/datasheet.md.
 
 ```
   avdd -- 5 kOhm -- vpd (40 pF)        +------------- iritia_core (drawn) --------------+
@@ -14,9 +14,10 @@ iritia is a fully differential optical receive channel for SKY130. A photodiode 
                      |
                     vpd                iritia_servo  senses outp and outn through 2.4 MOhm, sinks on inp and inn
                                        iritia_bias   mirrors iref to every block
+                                       iritia_seq    pd, clk, rst_n in; bias_on, hold, fast to the channel; ready out
 ```
 
-`iritia_channel` holds the core, the servo, the bias, the dummy and the vpd filter, and carries the core's loop-break pins (inp and gp, inn and gn, cmo and cmc) and the servo's sink outputs out as separate pins. `iritia_rx` joins each pair.
+`iritia_channel` holds the core, the servo, the bias, the dummy, the input ties and the vpd filter, and carries the core's loop-break pins (inp and gp, inn and gn, cmo and cmc) and the servo's sink outputs out as separate pins. `iritia_rx` joins each pair and adds the sequencer.
 
 ## Results
 
@@ -84,11 +85,40 @@ The core is 227.3 by 134.5 um (30,571 um2, `signoff run signoff/core.toml` in th
 
 ![Core layout](doc/plots/core_layout.png)
 
+## Power-down and wake-up
+
+`pd` goes through a two-stage synchroniser in `iritia_seq`, which drives three controls of the channel from flip-flops:
+
+| control | high | low |
+|---|---|---|
+| bias_on | bias running, sinks' sources closed, CMFB divider closed, input ties open | vbn to avss, vbp to avdd, the vref and vcm dividers and both sinks' sources open, inp and inn tied to vpd |
+| hold | servo held: both integrator inputs and both sink-gate filters isolated by transmission gates | servo free |
+| fast | servo fast acquire: two of the three input segments shorted, three times faster | normal servo |
+
+| state | bias_on | hold | fast | ready | next |
+|---|---|---|---|---|---|
+| START (reset) | 1 | 0 | 0 | 0 | CORE on the first clock edge |
+| CORE | 1 | 1 | 0 | 0 | FAST after 2 cycles |
+| FAST | 1 | 0 | 1 | 0 | SETTLE after 11 cycles |
+| SETTLE | 1 | 0 | 0 | 0 | READY after 2 cycles |
+| READY | 1 | 0 | 0 | 1 | |
+| HOLD | 1 | 1 | 0 | 0 | OFF on the next edge |
+| OFF | 0 | 1 | 0 | 0 | CORE when the synchronised pd is low |
+
+A synchronised pd high takes any state but OFF to HOLD, so the servo is held a cycle before the bias stops. Every flip-flop has an asynchronous reset or set from `rst_n`, and the reset state runs the channel, so every bench that starts from an operating point holds `rst_n` low through 1 kOhm (`benches/fixture.inc`) and no latch is left undefined. The counts cover the worst re-acquisition: an ambient change of 0 to 20 uA or 20 to 0 uA during power-down, and the first power-up after reset, when the P sink's gate starts at 0 V. The transmission gates of the hold and fast-acquire switches use 4/0.35 um low-threshold PMOS devices, because at 0.95 V a standard pair conducts poorly at -40 C.
+
+The wake bench runs the whole channel on transistors with the sequencer as the flow's gate-level netlist on the kit's standard-cell transistors from dvdd, and the photodiode as a junction with 4 pF at its bias. It releases reset 30 us after a 10 us supply ramp, then holds pd high twice for 250 us while the ambient moves from 0 to 20 uA and back. Its clock carries a breakpoint every 0.1 ns for 5 ns from each edge: the kit's standard cells have no diffusion capacitance, and with longer time steps their flip-flops race through.
+
+## Sequencer and flow
+
+`rtl/iritia_seq.sv` is checked by the logic bench (`benches/logic/run.py`, a command bench with no corners): a cycle-level testbench in Icarus against a reference model (`seq_tb.sv`), a reset test in Icarus that counts every x or z output after reset with pd and the clock in any state (`reset_tb.sv`), and the RTL in ngspice through d_cosim around the compiled Verilog-A model of the channel (`channel.sp`), which checks the output against its settled value whenever ready is high. The flow bench (`flow/run.sh`) takes the RTL through the kit's stock OpenROAD flow for sky130hd with CORNERS = slow fast (ss, -40 C, 1.60 V and ff, -40 C, 1.95 V), a 5% derate on cells and nets and a hold margin of 0.1 ns, and reads violations and the worst setup and hold slack at each corner from its final reports. The clock is constrained at 100 ns, well beyond the 30.5 us it runs at. `make seq-netlist` reruns the flow and regenerates `cells/iritia_seq.spice` from its final netlist (`tools/seq_spice.py`), leaving out taps, fills and decaps and adding 1 fF of wire load to each net.
+
 ## Pins
 
 | pin | direction | use |
 |---|---|---|
 | avdd, avss | supply | 1.7 to 1.9 V |
+| dvdd, dvss | supply | the sequencer's supply, equal to avdd |
 | vpd | output | filtered supply for the photodiode's cathode, 5 kOhm and 40 pF from avdd |
 | inp | input | photodiode anode; the cathode returns to vpd |
 | inn | input | dummy input with an on-chip 4 pF to vpd, no outside load |
@@ -96,19 +126,25 @@ The core is 227.3 by 134.5 um (30,571 um2, `signoff run signoff/core.toml` in th
 | iref | input | reference current, 5 uA sunk from a source tied to avdd |
 | rt1, rt0 | input | RT code, static CMOS levels; higher codes raise the boost |
 | ct1, ct0 | input | CT code; code 0 removes CT and turns peaking off |
+| pd | input | power-down, high for 3 clk cycles or more |
+| clk | input | 32.768 kHz sequencer clock |
+| rst_n | input | asynchronous reset, low active; the reset state runs the channel |
+| ready | output | high once the output has settled after reset or power-down |
 
 ## Blocks
 
 | cell | file | content |
 |---|---|---|
-| `iritia_rx` | cells/iritia_rx.spice | top level, joins the loop-break pins |
-| `iritia_channel` | cells/iritia_channel.spice | core, servo, bias, dummy 4 pF MIM on `inn`, vpd filter |
+| `iritia_rx` | cells/iritia_rx.spice | top level, joins the loop-break pins, holds the sequencer |
+| `iritia_channel` | cells/iritia_channel.spice | core, servo, bias, dummy 4 pF MIM on `inn`, input ties to vpd, vpd filter |
 | `iritia_core` | cells/iritia_core.spice | the drawn core: OTA, CMFB and both T-networks |
 | `iritia_ota` | cells/iritia_ota.spice | fully differential folded cascode, NMOS input pair |
-| `iritia_cmfb` | cells/iritia_cmfb.spice | differential-difference pair, vcm from a 0.56 avdd divider |
+| `iritia_cmfb` | cells/iritia_cmfb.spice | differential-difference pair, vcm from a 0.56 avdd divider that power-down opens |
 | `iritia_tnet` | cells/iritia_tnet.spice | RF1, RF2, leads across each, CT code 0 lead, three CT segments, RT base and two binary segments |
-| `iritia_servo` | cells/iritia_servo.spice | active-RC integrator with an NMOS output stage, alike P and N sinks |
-| `iritia_bias` | cells/iritia_bias.spice | mirror tree from `iref` |
+| `iritia_servo` | cells/iritia_servo.spice | active-RC integrator with an NMOS output stage, alike P and N sinks, hold and fast-acquire switches |
+| `iritia_bias` | cells/iritia_bias.spice | mirror tree from `iref`, stopped by bias_on |
+| `iritia_seq` | rtl/iritia_seq.sv, cells/iritia_seq.spice | the wake-up sequencer; the SPICE netlist is generated from the flow's gate-level netlist by `make seq-netlist` |
+| `iritia_rx` model | model/iritia_rx.va | Verilog-A model of the channel, compiled by OpenVAF (`make model`) |
 
 ## T-network and trim
 
@@ -121,7 +157,7 @@ The trim searches a test copy of `iritia_tnet` (`benches/trim.inc`). It takes th
 Two commands do everything on a fresh machine:
 
 - `make signoff` runs every bench at every corner and prints the specification table.
-- `make test` runs the measurement code's tests (pytest), draws the core, then runs `signoff run` on each configuration in `signoff/`: `iritia.toml` (every row of the specification and the project's rows, with the extracted core), `crossings.toml` (the crossings and mid-step cases) and `core.toml` (the drawn core alone, kind analog).
+- `make test` compiles the Verilog-A model, runs the Python tests (pytest), draws the core, then runs `signoff run` on each configuration in `signoff/`: `iritia.toml` (every row of the specification and the project's rows, with the extracted core, the model, the sequencer's benches and its flow), `crossings.toml` (the crossings and mid-step cases) and `core.toml` (the drawn core alone, kind analog).
 
 `.ci/run` installs what these need (Python packages into `.pydeps` inside the clone; ngspice, Magic, netgen and KLayout from Debian where missing) and calls `make test`. A whole CI run on a clean clone took 8 min 32 s of wall time on 8 cores (2026-12-21, 23:10 UTC), and gave the same figures as the runs above.
 
@@ -138,10 +174,15 @@ Other targets:
 | `make headroom` | the saturation margins of doc/headroom.md |
 | `make prbs` | regenerates benches/prbs7.inc |
 | `make plots` | doc/plots/ from the last sign-off run and the layout |
+| `make model` | build/model/iritia_rx.osdi from model/iritia_rx.va with OpenVAF |
+| `make prbs15` | PRBS15 eyes on the model at every corner, recorded in doc/prbs15.md |
+| `make trim-sweep` | the trim over LED poles of 1.6 to 4.4 MHz on the model, with a transistor check, recorded in doc/trim_sweep.md |
+| `make seq-netlist` | the sequencer through the OpenROAD flow, then cells/iritia_seq.spice from its final netlist and a check of that netlist on transistors |
+| `make datasheet` | the electrical characteristics of doc/datasheet.md from the last runs of `iritia.toml` and `crossings.toml` |
 
 ## Benches and measurement
 
-Each bench is a plain ngspice deck in `benches/` around the fixture `benches/fixture.inc`: the supply, the 5 uA reference with 10 MOhm, the photodiode (4 pF from vpd and its photocurrents), the LED pole as a noiseless RC at `fled`, the code pins through 1 kOhm and 200 fF MIM loads. Every deck trims first through `benches/trim.inc`.
+Each bench is a plain ngspice deck in `benches/` around the fixture `benches/fixture.inc`: the supply, the 5 uA reference with 10 MOhm, the photodiode (4 pF from vpd and its photocurrents), the LED pole as a noiseless RC at `fled`, the code pins through 1 kOhm, dvdd, pd, clk and rst_n through 1 kOhm with rst_n low, and 200 fF MIM loads. Every deck trims first through `benches/trim.inc`.
 
 | bench | figures |
 |---|---|
@@ -156,6 +197,10 @@ Each bench is a plain ngspice deck in `benches/` around the fixture `benches/fix
 | startup | settle_us from a 10 us supply ramp at 20 uA ambient, against an operating point at full supply; step_us after a 0 to 20 uA ambient step |
 | headroom | headroom_min_mv and every device's margin, schematic only (`make headroom`) |
 | core_gain | the OTA's open-loop differential gain inside the core at 1 kHz (`signoff/core.toml`) |
+| wake | wake_us, the worst of three wake-ups from pd falling (or rst_n rising) until ready is high and the output within 1 mV of its settled value; ready_early, the wake-ups where ready came first; idd_pd_ua, the avdd current in power-down with the reference on its own supply |
+| model | bw_error_pct at the 3 MHz LED pole and the model's figures against the transistors (command bench) |
+| logic | failures and reset_unknowns of the sequencer's benches (command bench, no corners) |
+| flow | violations, slack_slow_ns, slack_fast_ns of the OpenROAD flow (command bench, no corners) |
 
 Eye, bandwidth, peaking, noise, settling and loop margins are measured from the raw files by the Python package `measure/`, run as each bench's post step. It reads the raw files with a short numpy reader of its own rather than spicelib. spicelib 1.6.4 reads well-formed files correctly but trusts the header when header and data disagree: a transient whose header declares half its points reads as half the run, a missing variable line shifts the columns, and a short first plot of an appended file goes unnoticed. Our reader checks every data block against its header and stops the post with an error instead.
 
@@ -165,6 +210,8 @@ Eye, bandwidth, peaking, noise, settling and loop margins are measured from the 
 |---|---|---|
 | servo sense inputs swapped | tests/faults/servo_sense_swapped.patch | row offset_nominal (`signoff/iritia.toml`) |
 | a CT switch gate crossed to the other bit | tests/faults/layout_crossed_ct_gate.patch | LVS of the core (`signoff/core.toml`) |
+| the bias cell's NMOS reference at twice its width | tests/faults/bias_reference_doubled.patch | row model_bw_own, the model's own bandwidth (`signoff/iritia.toml`) |
+| the sequencer's state and count registers on a synchronous reset | tests/faults/seq_sync_reset.patch | row logic_reset (`signoff/iritia.toml`) |
 
 ## Status
 
@@ -174,14 +221,7 @@ Design failures met while building, with their causes and fixes, are in doc/fail
 
 ## Changes from the reference design
 
-The T-network equalizer comes from a single-ended TIA in 0.35 um CMOS with a cascoded inverter core and triode MOS control of RT and CT (A Low-Noise Equalizing Transimpedance Amplifier for LED-Limited Visible Light Communication, section 2). For 1.8 V SKY130 devices we changed the following.
-
-- The core is a fully differential folded cascode with NMOS inputs and a continuous-time CMFB, so supply and substrate noise reach the output as common mode.
-- The second input carries a 4 pF dummy that matches the photodiode, and both return to vpd, so supply ripple and noise from neighbouring logic arrive as common mode.
-- RT and CT are segments of res_high_po and MIM switched by code pins instead of triode devices. The trim is then repeatable, and the switches sit at 0 V with the full supply on their gates.
-- A servo removes up to 20 uA of ambient photocurrent and the output offset of either sign.
-- The mid-band gain is RF1 + RF2 = 42 kOhm (92.3 dBOhm) with no main amplifier or CTLE after the TIA.
-- The input pair runs at 2.3 mS. With the boost, the feedback impedance above the zero is 2.2 to 2.7 times RF, which pulls the closed-loop TIA poles down.
+The datasheet (doc/datasheet.md) lists what changed from the 0.35 um single-ended reference design and why.
 
 ## Departures from the specification's architecture
 

@@ -34,9 +34,20 @@ Each entry is a case where a block or bench did not work, with its cause and the
 - **Systematic offset of -0.115 mV at the fast corner.** The first stage had too little gain with 1 um cascodes. Longer cascodes brought it to -0.10 mV.
 - **N sink channel noise above a few MHz.** The source capacitance shorted the degeneration. The N sink and its replica became 1/16 um devices in strong inversion.
 
+- **Servo loop crossing 11% low after the hold and fast-acquire switches were added.** The transmission gates at the summing nodes (1/0.15 um NMOS, 2/0.15 um PMOS) sit near 0.95 V, where neither device conducts well when cold: 1.3 MOhm at ss, -40 C, 1.7 V, in series with the 2.4 MOhm input resistors. With a 4/0.35 um low-threshold PMOS each gate stays under 15 kOhm from 0.2 to 1.6 V at that corner.
+- **Re-acquisition after power-down of 190 to 340 us in the normal servo mode.** With the ambient changed between 0 and 20 uA while the channel slept, the servo slewed at the rate that the saturated outputs drive through 2.4 MOhm, and the tail near the standing current settled slowly in weak inversion. The fast-acquire mode shorts two of the three input segments, which made the worst case settle within 1 mV 238 us after the bias returned (ss, -40 C, 20 to 0 uA, schematic core, controls driven from sources).
+
+## Power-down
+
+- **CMFB divider left on in power-down.** The vcm divider of the CMFB runs from avdd to avss inside the drawn core and drew about 1.1 uA, most of the power-down current at first. A switch now opens its lower end, with bias_on brought into the core as a pin.
+- **ready 92 us before the output settled after the first power-up at the slow corner.** The sequencer's fast phase was 8 cycles (244 us), which covered every wake-up from power-down, but after a power-up the P sink's gate starts at 0 V. With the ambient at 0 the output error is only the N sink's standing current through the feedback (40 mV), so the integrator needed about 200 us to bring the gate up to its threshold before the loop acted. The fast phase is now 11 cycles.
+- **The sequencer's testbench failed ready's timing after short pd pulses.** With 12 cycles from wake to ready, random pd pulses shorter than 3 cycles ended before the sequencer reached its power-down state, or were not seen by the synchroniser, so ready rose a cycle late or on the earlier schedule. The reference model agreed with the RTL at every cycle. The timing of ready is now checked after pd pulses of 3 cycles or more, which the datasheet states as the shortest power-down.
+
 ## Benches
 
 - **Noise of 11 uA rms.** The bench's LED pole resistor made thermal noise that the LED transconductance turned into photocurrent. It models light, not a part, so it is noiseless now.
 - **Differential loop phase starting at -146 degrees.** Below about 10 kHz the servo path through the same OTA inputs dominates the loop seen there. The differential sweep starts at 100 kHz, and the servo loop is measured on its own at the P sink.
 - **Start-up run without a sample at t = 0.** ngspice with `uic` writes its first point at 2 ns. The ramp now starts from the operating point of a dead supply, which gives a sample at t = 0. Note that this state is not all zeros: the ambient photocurrent and the bench reference still flow, and leave the outputs at 0.42 and 0.50 V at typical.
+- **Wake bench stopped at 65 ns with the kit's pd2nw diode as the photodiode.** ngspice reported a timestep too small on a code-pin source, and the operating point of the channel with that diode landed in a wrong state (inp at 0.09 V). The bench's photodiode is a junction model of its own, 4 pF at its 0.75 V bias, and the run starts from a dead supply.
+- **Wake bench of 25 to 30 minutes a corner with a 1 MHz sequencer clock.** Each clock edge cost about 0.7 s of simulation with the sequencer on transistors, and the run needs 1.6 ms. On the node's 32.768 kHz clock the same run takes under 3 minutes.
 - **Operating-point raw file rejected for a repeated name.** ngspice writes the first vector of a plot without a scale twice. The reader now accepts exactly that copy and still rejects any other repeat.
