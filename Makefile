@@ -20,9 +20,19 @@ signoff:
 unit:
 	python3 -m pytest -q tests
 
+# The configurations run side by side, each into its own log, which are printed
+# in turn once all have ended; the target fails if any run failed.
 test: unit layout
 	@echo "open items (signoff/pending):"; cat signoff/pending
-	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+	@mkdir -p build/logs
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  (signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); cat build/logs/$$name.log; \
+	  test "$$(cat build/logs/$$name.status)" = 0 || status=1; \
+	done; exit $$status
 
 layout:
 	python3 layout/iritia_core.py build/gds/iritia_core.gds

@@ -21,9 +21,9 @@ set num_threads=1
 save v(outp) v(outn)
 
 * one PRBS7 period to settle, two to measure (381 bits of 35.714 ns), and a
-* margin for the latency and phase search past the last bit. Steps of 0.5 ns read
-* the opening within 0.02 points of steps of 0.2 ns.
-tran 0.1n 13.8u 0 0.5n
+* margin for the latency and phase search past the last bit. Steps of 1 ns read
+* the opening within 0.05 points of steps of 0.2 ns.
+tran 0.1n 13.8u 0 1n
 write eye.raw v(outp) v(outn)
 .endc
 .end

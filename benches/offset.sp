@@ -19,7 +19,7 @@ xdut avdd 0 dvdd 0 vpd inp inn outp outn iref rt0 rt1 ct0 ct1 pd clk rst_n ready
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 0.1u 50u 0 0.1u
+tran 0.1u 50u 0 1u
 let vod = v(outp) - v(outn)
 let vod_end = vod[length(vod) - 1]
 let vod_abs_mv = abs(vod_end) * 1000

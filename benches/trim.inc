@@ -1,17 +1,54 @@
-* TEST COPY
-* Driven at its input with the output held at 0 V. The trim picks the code whose
-* zero is nearest the LED pole fled in log frequency and sets the channel's code
-* sources vrt0 vrt1 vct0 vct1, which the including deck must have.
-* The extracted core holds no T-network subcircuit, so the schematic comes from here.
+* TEST COPIES
+* One copy of the T-network for each peaking code, driven at its input with its
+* output held at 0 V, and one with every segment open for RF1 and RF2. All codes
+* are read from one AC point, so the channel's operating point, which the
+* sequencer's standard cells make slow to find, is solved twice and not once a code.
+* The trim picks the code whose zero is nearest the LED pole fled in log frequency
+* and sets the channel's code sources vrt0 vrt1 vct0 vct1, which the including
+* deck must have. The extracted core holds no T-network subcircuit, so the
+* schematic comes from here.
 .include $ROOT/cells/iritia_tnet.spice
-xtrim trim_in trim_out trim_rt0 trim_rt1 trim_ct0 trim_ct1 trim_vdd_node 0 iritia_tnet
 vtrim_supply trim_vdd_node 0 dc {vdd}
-vtrim_in trim_in 0 dc 0 ac 1
-vtrim_out trim_out 0 dc 0
-vtrim_rt0 trim_rt0 0 dc 0
-vtrim_rt1 trim_rt1 0 dc 0
-vtrim_ct0 trim_ct0 0 dc 0
-vtrim_ct1 trim_ct1 0 dc 0
+vtrim_high trim_high 0 dc {vdd}
+xtrim_rf trim_in_rf trim_out_rf 0 0 0 0 trim_vdd_node 0 iritia_tnet
+vtrim_in_rf trim_in_rf 0 dc 1
+vtrim_out_rf trim_out_rf 0 dc 0
+xtrim_r0c1 trim_in_r0c1 trim_out_r0c1 0 0 trim_high 0 trim_vdd_node 0 iritia_tnet
+vtrim_in_r0c1 trim_in_r0c1 0 dc 0 ac 1
+vtrim_out_r0c1 trim_out_r0c1 0 dc 0
+xtrim_r1c1 trim_in_r1c1 trim_out_r1c1 trim_high 0 trim_high 0 trim_vdd_node 0 iritia_tnet
+vtrim_in_r1c1 trim_in_r1c1 0 dc 0 ac 1
+vtrim_out_r1c1 trim_out_r1c1 0 dc 0
+xtrim_r2c1 trim_in_r2c1 trim_out_r2c1 0 trim_high trim_high 0 trim_vdd_node 0 iritia_tnet
+vtrim_in_r2c1 trim_in_r2c1 0 dc 0 ac 1
+vtrim_out_r2c1 trim_out_r2c1 0 dc 0
+xtrim_r3c1 trim_in_r3c1 trim_out_r3c1 trim_high trim_high trim_high 0 trim_vdd_node 0 iritia_tnet
+vtrim_in_r3c1 trim_in_r3c1 0 dc 0 ac 1
+vtrim_out_r3c1 trim_out_r3c1 0 dc 0
+xtrim_r0c2 trim_in_r0c2 trim_out_r0c2 0 0 0 trim_high trim_vdd_node 0 iritia_tnet
+vtrim_in_r0c2 trim_in_r0c2 0 dc 0 ac 1
+vtrim_out_r0c2 trim_out_r0c2 0 dc 0
+xtrim_r1c2 trim_in_r1c2 trim_out_r1c2 trim_high 0 0 trim_high trim_vdd_node 0 iritia_tnet
+vtrim_in_r1c2 trim_in_r1c2 0 dc 0 ac 1
+vtrim_out_r1c2 trim_out_r1c2 0 dc 0
+xtrim_r2c2 trim_in_r2c2 trim_out_r2c2 0 trim_high 0 trim_high trim_vdd_node 0 iritia_tnet
+vtrim_in_r2c2 trim_in_r2c2 0 dc 0 ac 1
+vtrim_out_r2c2 trim_out_r2c2 0 dc 0
+xtrim_r3c2 trim_in_r3c2 trim_out_r3c2 trim_high trim_high 0 trim_high trim_vdd_node 0 iritia_tnet
+vtrim_in_r3c2 trim_in_r3c2 0 dc 0 ac 1
+vtrim_out_r3c2 trim_out_r3c2 0 dc 0
+xtrim_r0c3 trim_in_r0c3 trim_out_r0c3 0 0 trim_high trim_high trim_vdd_node 0 iritia_tnet
+vtrim_in_r0c3 trim_in_r0c3 0 dc 0 ac 1
+vtrim_out_r0c3 trim_out_r0c3 0 dc 0
+xtrim_r1c3 trim_in_r1c3 trim_out_r1c3 trim_high 0 trim_high trim_high trim_vdd_node 0 iritia_tnet
+vtrim_in_r1c3 trim_in_r1c3 0 dc 0 ac 1
+vtrim_out_r1c3 trim_out_r1c3 0 dc 0
+xtrim_r2c3 trim_in_r2c3 trim_out_r2c3 0 trim_high trim_high trim_high trim_vdd_node 0 iritia_tnet
+vtrim_in_r2c3 trim_in_r2c3 0 dc 0 ac 1
+vtrim_out_r2c3 trim_out_r2c3 0 dc 0
+xtrim_r3c3 trim_in_r3c3 trim_out_r3c3 trim_high trim_high trim_high trim_high trim_vdd_node 0 iritia_tnet
+vtrim_in_r3c3 trim_in_r3c3 0 dc 0 ac 1
+vtrim_out_r3c3 trim_out_r3c3 0 dc 0
 
 * parameters made readable to the control section
 rtrim_fled trim_fled 0 {fled}
@@ -29,34 +66,33 @@ let trim_tmp = @rtrim_vdd[resistance]
 set trim_vdd = $&trim_tmp
 
 * RF1 and RF2 from one operating point, CT open
-alter @vtrim_in[dc] = 1
 op
-let trim_rsum = 1 / abs(i(vtrim_out))
-let trim_rf2 = v(xtrim.j) * trim_rsum
+let trim_rsum = 1 / abs(i(vtrim_out_rf))
+let trim_rf2 = v(xtrim_rf.j) * trim_rsum
 let trim_rf1 = trim_rsum - trim_rf2
 let trim_rpar = trim_rf1 * trim_rf2 / trim_rsum
 set trim_rf1 = $&trim_rf1
 set trim_rf2 = $&trim_rf2
 set trim_rpar = $&trim_rpar
 echo "trim RF1 $&trim_rf1 Ohm, RF2 $&trim_rf2 Ohm"
-alter @vtrim_in[dc] = 0
+destroy
 
 * RT and CT of every peaking code at the LED pole, from the junction voltage and the
 * currents at both ends. The lead capacitors across RF1 and RF2 carry part of those
 * currents, so the shunt current is their difference, not a sum over RF1 and RF2.
+ac lin 1 $trim_fled $trim_fled
 set trim_best = 1e9
 foreach ctb1 0 1
   foreach ctb0 0 1
     if $ctb1 + $ctb0 > 0
       foreach rtb1 0 1
         foreach rtb0 0 1
-          alter @vtrim_ct0[dc] = $trim_vdd * $ctb0
-          alter @vtrim_ct1[dc] = $trim_vdd * $ctb1
-          alter @vtrim_rt0[dc] = $trim_vdd * $rtb0
-          alter @vtrim_rt1[dc] = $trim_vdd * $rtb1
-          ac lin 1 $trim_fled $trim_fled
-          let vj = v(xtrim.j)
-          let zshunt = vj / (-i(vtrim_in) - i(vtrim_out))
+          let code = 2 * $rtb1 + $rtb0
+          set rt = $&code
+          let code = 2 * $ctb1 + $ctb0
+          set ct = $&code
+          let vj = v(xtrim_r{$rt}c{$ct}.j)
+          let zshunt = vj / (-i(vtrim_in_r{$rt}c{$ct}) - i(vtrim_out_r{$rt}c{$ct}))
           let rshunt = real(zshunt)
           let cshunt = -1 / (2 * pi * $trim_fled * imag(zshunt))
           let fzero = 1 / (2 * pi * (rshunt + $trim_rpar) * cshunt)
@@ -79,16 +115,12 @@ foreach ctb1 0 1
             set trim_error_pct = $&error_pct
             set trim_boost = $&boost
           end
-          destroy
         end
       end
     end
   end
 end
-alter @vtrim_ct0[dc] = 0
-alter @vtrim_ct1[dc] = 0
-alter @vtrim_rt0[dc] = 0
-alter @vtrim_rt1[dc] = 0
+destroy
 
 * apply the choice to the channel
 alter @vrt0[dc] = $trim_vdd * $trim_rtb0

@@ -90,7 +90,7 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 .control
 set num_threads=1
 save v(outp) v(outn) v(ready) v(pd) v(rst_n) v(dvdd) i(vsupply) i(vdsupply)
-tran 0.2u 2330u 0 0.2u
+tran 0.2u 2330u 0 1u
 write wake.raw v(outp) v(outn) v(ready) v(pd) v(rst_n) v(dvdd) i(vsupply) i(vdsupply)
 .endc
 .end

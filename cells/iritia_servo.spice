@@ -13,8 +13,8 @@ xrinn2 rinn1 rinn2 avss sky130_fd_pr__res_high_po w=0.35 l=802
 xrinn3 rinn2 rinn3 avss sky130_fd_pr__res_high_po w=0.35 l=802
 
 * FAST ACQUIRE
-* Shorting the two inner segments makes the integrator three times faster. The
-* switches sit on the summing side, where the outputs do not see their capacitance.
+* Shorting the two segments nearer the summing node makes the integrator about
+* three times faster. There the outputs do not see the switches' capacitance.
 xfastpn rinp1 fast rinp3 avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfastpp rinp1 fast_n rinp3 avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfastnn rinn1 fast rinn3 avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -108,6 +108,7 @@ xmnref nref nref nrefs avss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=14.5 as=1
 xrnref nrefs nrefr avss sky130_fd_pr__res_high_po w=1.41 l=116
 * replica of the sinks' source switches
 xswnref nrefr bias_on avss avss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.45 ps=22.9
+* gate filter held with the P sink's
 xholdrn nref hold_n nrefh avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xholdrp nref hold nrefh avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrgaten nrefh gaten avss sky130_fd_pr__res_high_po w=0.35 l=270
@@ -117,9 +118,10 @@ xrsnkn snkns snknr avss sky130_fd_pr__res_high_po w=1.41 l=116
 xswsnkn snknr bias_on avss avss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.45 ps=22.9
 
 * P SINK
-* 270 kOhm and 20 pF filter the integrator noise above 30 kHz
+* gate filter held apart from the integrator output
 xholdgn out hold_n outh avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xholdgp out hold outh avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 270 kOhm and 20 pF filter the integrator noise above 30 kHz
 xrgatep outh gatep avss sky130_fd_pr__res_high_po w=0.35 l=270
 xcgatep gatep avss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * weak inversion up to 21 uA keeps 0.2 V of drain headroom at slow

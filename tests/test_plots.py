@@ -2,8 +2,11 @@ import shutil
 import subprocess
 import sys
 
+import numpy as np
+
 from conftest import ROOT, run_ngspice
 from test_ac import rlc
+from test_noise import write_noise_case
 from test_wake import known_case, write_case
 
 
@@ -27,9 +30,14 @@ def test_plots_are_written(tmp_path):
     vod, ready, _ = known_case((20e-6, 40e-6, 60e-6), (340e-6,) * 3)
     write_case(wake_run, vod, ready)
 
+    for corner in ("tt", "slow", "fast"):
+        noise_run = spec / "noise" / corner
+        noise_run.mkdir(parents=True)
+        write_noise_case(noise_run, {"r1": np.full(201, 1e-9)})
+
     out = tmp_path / "plots"
     subprocess.run([sys.executable, str(ROOT / "tools" / "plots.py"), str(spec), str(out)], check=True)
-    for name in ("ac_response.png", "ac_corners.png", "eye.png", "wake.png"):
+    for name in ("ac_response.png", "ac_corners.png", "eye.png", "wake.png", "noise_density.png"):
         size = (out / name).stat().st_size
         assert 5_000 < size < 100_000
 

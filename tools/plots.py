@@ -12,7 +12,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import ac, eye, prbs  # noqa: E402
+from measure import ac, eye, noise, prbs  # noqa: E402
 from measure.rawfile import read_plot  # noqa: E402
 
 SIZE = (6, 3.6)
@@ -113,6 +113,25 @@ def plot_wake(run, out):
     plt.close(figure)
 
 
+def plot_noise(spec, out):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        run = spec / "noise" / corner
+        spectrum = read_plot(run / "noise_spectrum.raw")
+        zt = ac.magnitude_at(*ac.differential(read_plot(run / "noise_zt.raw")), ac.MID_FREQUENCY, "noise_zt.raw")
+        density = np.real(spectrum.vector("onoise_spectrum")) / zt
+        axes.loglog(spectrum.scale, density * 1e12, label=corner)
+    for edge in noise.BAND:
+        axes.axvline(edge, color="gray", linestyle=":", linewidth=1)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("output noise over mid-band Zt (pA/rtHz)")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "noise_density.png", dpi=DPI)
+    plt.close(figure)
+
+
 CORNERS = ("tt", "slow", "fast")
 AMBIENT = "2e-05"
 
@@ -127,6 +146,7 @@ def main():
     plot_ac_corners(args.spec, args.out, AMBIENT)
     plot_eye(args.spec / "eye" / "tt", args.out)
     plot_wake(args.spec / "wake" / "tt", args.out)
+    plot_noise(args.spec, args.out)
     return 0
 
 

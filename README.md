@@ -79,9 +79,9 @@ A larger drop for the folding sources trades the one against the other; the OTA 
 
 ## Layout
 
-The core is drawn by `layout/iritia_core.py` with gdstk, from kit devices made by Magic's generators (`layout/kit.py`), and placed and wired by the scripts of each block (`layout/ota.py`, `layout/cmfb.py`, `layout/tnet.py`). The input pair is common-centroid (ABBA fingers with dummies), the CMFB's sense pairs share one row mirrored about its centre, and the two T-networks are mirrored about the centre line, with each MIM's bottom plate on the node the schematic puts second. The MIMs' top-plate vias cover a fifth of the plate along the edge where their wiring arrives, because Magic counts the met4 over met3 inside a MIM as capacitance on top of the model and full coverage overstated each capacitor by about 4%.
+The core is drawn by `layout/iritia_core.py` with gdstk, from kit devices made by Magic's generators (`layout/kit.py`), and placed and wired by the scripts of each block (`layout/ota.py`, `layout/cmfb.py`, `layout/tnet.py`). The input pair is common-centroid (ABBA fingers with dummies), the CMFB's sense pairs share one row mirrored about its centre, the switch that opens the CMFB's divider in power-down sits beside the divider's lower half, and the two T-networks are mirrored about the centre line, with each MIM's bottom plate on the node the schematic puts second. The MIMs' top-plate vias cover a fifth of the plate along the edge where their wiring arrives, because Magic counts the met4 over met3 inside a MIM as capacitance on top of the model and full coverage overstated each capacitor by about 4%.
 
-The core is 227.3 by 134.5 um (30,571 um2, `signoff run signoff/core.toml` in the CI run of 2026-12-21 at 23:10 UTC, which also gave the figures below). `signoff/core.toml` checks it alone: zero DRC errors in KLayout's deck and Magic's rules, an LVS match, and the core's open-loop differential gain at 1 kHz (37.8 dB worst, fast, against a 32 dB row). `make layout` writes build/gds/iritia_core.gds; no GDS or extraction output is committed.
+The core is 233.0 by 134.5 um (31,338 um2, `signoff run signoff/core.toml` in the CI run of CI_STAMP, which also gave the figures below). `signoff/core.toml` checks it alone: zero DRC errors in KLayout's deck and Magic's rules, an LVS match, and the core's open-loop differential gain at 1 kHz (37.8 dB worst, fast, against a 32 dB row). `make layout` writes build/gds/iritia_core.gds; no GDS or extraction output is committed.
 
 ![Core layout](doc/plots/core_layout.png)
 
@@ -112,6 +112,12 @@ The wake bench runs the whole channel on transistors with the sequencer as the f
 ## Sequencer and flow
 
 `rtl/iritia_seq.sv` is checked by the logic bench (`benches/logic/run.py`, a command bench with no corners): a cycle-level testbench in Icarus against a reference model (`seq_tb.sv`), a reset test in Icarus that counts every x or z output after reset with pd and the clock in any state (`reset_tb.sv`), and the RTL in ngspice through d_cosim around the compiled Verilog-A model of the channel (`channel.sp`), which checks the output against its settled value whenever ready is high. The flow bench (`flow/run.sh`) takes the RTL through the kit's stock OpenROAD flow for sky130hd with CORNERS = slow fast (ss, -40 C, 1.60 V and ff, -40 C, 1.95 V), a 5% derate on cells and nets and a hold margin of 0.1 ns, and reads violations and the worst setup and hold slack at each corner from its final reports. The clock is constrained at 100 ns, well beyond the 30.5 us it runs at. `make seq-netlist` reruns the flow and regenerates `cells/iritia_seq.spice` from its final netlist (`tools/seq_spice.py`), leaving out taps, fills and decaps and adding 1 fF of wire load to each net.
+
+## Model
+
+`model/iritia_rx.va` is the channel written as its loop, compiled by OpenVAF (`make model`). Each side has the OTA's transconductance with a second pole, gate and output capacitance, output conductance and input noise (white and flicker), the T-network with RF1 and RF2, their leads and the code-0 lead, and RT and CT for each of the twelve peaking codes, with 128 kOhm across the outputs. The servo is its integrator (input resistance, integrating and reference capacitors, fast-acquire ratio), the gate filter and two degenerated sinks with an EKV law. bias_on, hold and fast act as in the transistor channel, and a first-order core start-up follows bias_on.
+
+The model bench (`python3 -m model.bench`, a command bench on iritia_core, iritia_bias and iritia_servo) characterises the blocks at each corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so the extracted core is what it reads: the differential admittances of the core between its three port pairs with the loops closed for DC only, the T-network's copy at all sixteen codes, `.noise` of the core's short-circuit output current, the servo's sink law, integrator and filters, and the core's start-up. It fits the model's parameters from those runs (`model/fit.py`, `model/characterise.py`), trims as `benches/trim.inc` does, and compares the model with the transistor channel at LED poles of 1.6, 3 and 4.4 MHz, on noise and on the servo's corner. `make prbs15` and `make trim-sweep` run the model for the records too long for CI (doc/prbs15.md, doc/trim_sweep.md).
 
 ## Pins
 

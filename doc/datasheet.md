@@ -6,12 +6,12 @@ iritia is a fully differential transimpedance amplifier for visible-light links 
 
 - Mid-band transimpedance of 91 to 93 dBOhm, trimmed zero within 2% of a 3 MHz LED pole
 - Equalized bandwidth of 8 MHz or more behind the LED pole, 28 Mb/s PRBS7 eye open 67% or more
-- Two-bit RT and two-bit CT trim of both T-networks, 11 equal steps of about 5% over an RC spread of 1.7
+- Two-bit RT and two-bit CT trim of both T-networks, twelve peaking codes 3.8 to 6.0% apart over a zero span of 1.72
 - 12 nA rms input-referred noise from 10 kHz to 10 MHz
 - Ambient light up to 20 uA removed by two alike degenerated sinks, transimpedance flat within 0.01 dB
 - 294 uA from 1.8 V at typical, under 0.5 uA in power-down with the ambient light on
 - Dummy input, photodiode return on a filtered supply, 2.2 nA of input current per mV of supply ripple
-- Drawn core of 227 x 134 um (OTA, CMFB and both T-networks)
+- Drawn core of 233 x 134 um (OTA, CMFB and both T-networks)
 
 ## Block diagram
 
@@ -79,11 +79,19 @@ The figures marked extracted layout were simulated with the drawn core extracted
 
 ## Typical curves
 
+The curves come from the same runs as the table above, the PRBS15 eyes and the trim sweep from the model (doc/prbs15.md, doc/trim_sweep.md).
+
 ![Equalized response at typical, and CT code 0](plots/ac_response.png)
 
 ![Equalized response at each corner at its trimmed code](plots/ac_corners.png)
 
+![Output noise over the mid-band transimpedance at 20 uA ambient](plots/noise_density.png)
+
 ![28 Mb/s PRBS7 eye at typical](plots/eye.png)
+
+![28 Mb/s PRBS15 eye of the model at typical, with the channel's noise](plots/prbs15_tt.png)
+
+![Bandwidth and eye of the model over the LED pole](plots/trim_sweep.png)
 
 ![Wake-up at typical after reset and after two power-downs](plots/wake.png)
 
