@@ -2,7 +2,7 @@ Design review of the plan
 =========================
 
 The plan was reviewed before design work by reviewers who had no part in it. They
-worked through concrete cases by hand (headroom, range, stability and start-up at
+worked through concrete cases (headroom, range, stability and start-up at
 the worst corner, the budgets) and reported only faults they could show. The plan
 carries every fix below. A second reading of the plan against the specification
 added cases 8 to 10.
@@ -120,7 +120,7 @@ Review of the first cut and of the revised plan
 ===============================================
 
 The first cut was read as a netlist with its benches and sign-off table and run
-again, and the revised plan was read against it by hand. The cases below came out
+again, and the revised plan was read against it. The cases below came out
 of that. Figures in the last column name the run that gave them.
 
 .. list-table::

@@ -66,7 +66,7 @@ def test_datasheet_min_typ_max_and_source(tmp_path, order):
                       f"bw,tt iamb=0,9.5,MHz,extracted\nbw,slow iamb=0,{order[0]},MHz,extracted\n"
                       f"bw,fast iamb=0,{order[1]},MHz,extracted\nmodel_bw,tt,3.2,%,extracted\n")
     lines = datasheet_table.table(config, [values], DATASHEET_PARAMETERS).splitlines()
-    assert lines[2] == "| Equalized bandwidth | 3 MHz pole | 7.1 | 9.5 | 9.5 | >= 7 | MHz | extracted layout |"
+    assert lines[2] == "| Equalized bandwidth | 3 MHz pole | 7.1 | 9.5 | 9.5 | >= 7 | MHz | schematic |"
     assert lines[3] == "| Model error | 3 MHz pole | 3.2 | 3.2 | 3.2 | <= 10 | % | model |"
 
 
@@ -90,3 +90,14 @@ def test_datasheet_needs_its_markers(tmp_path):
     sheet.write_text("# sheet\nno markers\n")
     with pytest.raises(SystemExit):
         datasheet_table.main(["--config", str(config), "--run", "a run", str(sheet), str(values)])
+
+
+def test_datasheet_names_the_drawn_cells(tmp_path):
+    import datasheet_table
+    config = tmp_path / "iritia.toml"
+    config.write_text(DATASHEET_CONFIG + '[[cell]]\nname = "iritia_core"\nlayout = "core.gds"\n')
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nbw,tt,9.5,MHz,schematic\nmodel_bw,tt,3.2,%,schematic\n")
+    lines = datasheet_table.table(config, [values], DATASHEET_PARAMETERS).splitlines()
+    assert lines[2].endswith("| extracted iritia_core |")
+    assert lines[3].endswith("| model |")

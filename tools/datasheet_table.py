@@ -2,8 +2,8 @@
 """Write the electrical characteristics of the datasheet from signoff's values.csv files."""
 import argparse
 import csv
-import re
 import sys
+import tomllib
 from pathlib import Path
 
 from results_table import rows_of
@@ -59,18 +59,24 @@ def read_values(paths):
     return found
 
 
-def source(bench, netlists):
+def drawn_cells(config):
+    """Cells that the configuration, with its includes, simulates from their extracted layout."""
+    data = tomllib.loads(Path(config).read_text())
+    include = data.get("include")
+    cells = []
+    for name in ([include] if isinstance(include, str) else include or []):
+        cells += drawn_cells(name)
+    return cells + [cell["name"] for cell in data.get("cell", []) if "layout" in cell]
+
+
+def source(bench, netlists, drawn):
+    """Where a figure comes from: the model, or the transistors with the drawn cells extracted."""
     if bench in MODEL_BENCHES:
         return "model"
-    kinds = set()
-    for netlist in netlists:
-        if re.search(r"extract|layout|pex", netlist, re.I):
-            kinds.add("extracted layout")
-        elif "schematic" in netlist.lower():
-            kinds.add("schematic")
-        else:
-            kinds.add(netlist)
-    return " and ".join(sorted(kinds))
+    unknown = sorted({netlist for netlist in netlists if netlist not in ("schematic", "extracted")})
+    if unknown:
+        raise SystemExit(f"unknown netlist {', '.join(unknown)} in values.csv")
+    return "extracted " + ", ".join(drawn) if drawn else "schematic"
 
 
 def number(value):
@@ -79,6 +85,7 @@ def number(value):
 
 def table(config, values_csvs, parameters=PARAMETERS):
     rows = {row["name"]: row for row in rows_of(config)}
+    drawn = drawn_cells(config)
     found = read_values(values_csvs)
     lines = ["| Parameter | Conditions | Min | Typ | Max | Limit | Unit | From |",
              "|---|---|---|---|---|---|---|---|"]
@@ -103,7 +110,7 @@ def table(config, values_csvs, parameters=PARAMETERS):
         typical_text = " to ".join(sorted({number(min(typical)), number(max(typical))}, key=float)) if typical else ""
         bench = row["figure"].split(".")[0]
         lines.append(f"| {parameter} | {conditions} | {number(min(numbers))} | {typical_text} | {number(max(numbers))} "
-                     f"| {limit} | {row.get('unit', '')} | {source(bench, [netlist for _, _, netlist in values])} |")
+                     f"| {limit} | {row.get('unit', '')} | {source(bench, [netlist for _, _, netlist in values], drawn)} |")
     return "\n".join(lines)
 
 

@@ -17,6 +17,7 @@ Each entry is a case where a block or bench did not work, with its cause and the
 - **Phase margin of 32 to 43 degrees at CT code 0 with the lead across RF1 only.** With J floating, RF2 is left without a lead. A lead across RF2 of the size CT code 0 needs loads the output at every other code and cost 10 eye points. It is now switched in at CT code 0 only, through two series PMOS switches whose channel sits at avdd, one gated by each CT bit.
 - **Bandwidth of 6.85 to 6.99 MHz at the cold crossings with low passives.** These pick the lowest boost, where the T-network pole is near 6.7 MHz. Tried first: 0.3 pF switched from J to avss at RT code 0 only (7.7 MHz, but it bent the trim table, since it adds to CT at the RT code 0 codes only), then a lower boost window of 1.9 to 2.5 (6.35 MHz). The fix was a shorter second RT segment (lowest boost 2.23, 7.04 to 7.13 MHz with estimated wire loads). With the drawn core extracted the cold crossings reach 7.08 to 7.11 MHz at a lowest boost of 2.17, which the final table uses to keep the hot end's zero near the pole. The 7.5 MHz design target is not reached.
 - **Phase margin of 44 to 46 degrees at the highest boost code (RT 3, CT 1).** Tried: the output resistor from 128 to 110 kOhm (1.2 degrees more, 2.6 eye points less at the hot crossings, kept), a boost window topped at 2.7 (the table then spanned 1.63 and missed the cold crossings by 5.6%), and a lead across RF2 switched by rt1 through an NMOS whose channel sits at avss through long NMOS resistors (the operating point failed at the slow corner, where the kit's nfet_01v8 of 0.42/20 um gives no valid result, and with 8 um long resistors the branch loaded J enough to bend the trim table). The 50 degree design target is not reached.
+- **Phase margin of 44.99 degrees at the slow corner, highest boost code, after the power-down work.** The sequencer's standard cells in every deck change how ngspice pivots the AC solution, and the loop's phase at its crossing moved by up to 0.27 degree with the pivoting alone: an isolated copy of the sequencer, connected to nothing in the channel, gave the same shift, and with a pivot threshold of 0.1 the channel gave 44.995 degrees with or without the sequencer. The 45.26 degrees of the earlier runs was therefore a figure of the default pivoting, not of the circuit. The lead across RF1 grew from 4.8 to 4.85 um a side (2% more), which gave 45.08 degrees at the slow corner against an eye of 50.05% at ff, 85 C, 1.7 V with high passives (single-code and single-corner runs of `signoff sim`). Both margins are now under a tenth of a degree and a tenth of a point.
 
 ## Trim
 
