@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from measure import eye
+from measure import eye, prbs
 from measure.errors import MeasureError
 from measure.prbs import BIT_RATE, EDGE_TIME, LEVEL
 
@@ -12,14 +12,7 @@ PAIRS_PER_LINE = 4
 
 
 def prbs15(count=PRBS15_PERIOD):
-    # x^15 + x^14 + 1, seeded with all ones, the new feedback bit is the output
-    state = 0x7FFF
-    bits = np.empty(count, dtype=np.int8)
-    for index in range(count):
-        bit = ((state >> 14) ^ (state >> 13)) & 1
-        state = ((state << 1) | bit) & 0x7FFF
-        bits[index] = bit
-    return bits
+    return prbs.lfsr(15, count)
 
 
 def data_points(bits, bit_rate=BIT_RATE, level=LEVEL, edge=EDGE_TIME):
