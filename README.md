@@ -62,7 +62,7 @@ Worst figure of each row at each corner, with the drawn core extracted and the b
 | wake_ready | <= 0 | 0 | 0 | 0 |  |
 | idd_pd | <= 0.5 | 0.03257 | 0.01897 | 0.2015 | uA |
 
-The thinnest margins are the differential phase margin at the highest-boost code (45.06 degrees, slow) and the eye at ff, 85 C, 1.7 V with high passives (doc/crossings.md). The phase margin moves by up to 0.27 degree with ngspice's pivoting alone (doc/failures.md). The stretch rows are printed and gate nothing.
+The thinnest margins are the differential phase margin at the highest-boost code (45.06 degrees, slow) and the eye at ff, 85 C, 1.7 V with high passives (50.05%, doc/crossings.md, same CI run). The phase margin moves by up to 0.27 degree with ngspice's pivoting alone (doc/failures.md). The stretch rows are printed and gate nothing.
 
 The design targets for margin before extraction (eye 55%, 7.5 MHz, peaking 1.2 dB, 50 degrees at every corner and crossing) are not reached. The attempts and their figures are in doc/failures.md.
 
@@ -74,7 +74,7 @@ Both plots are from the run above, at the typical corner with 20 uA of ambient l
 
 ## Crossings and mid-step cases
 
-`signoff/crossings.toml` runs the ac and eye benches in CI at the seven crossings of the specification's ranges and at six mid-step cases: the sign-off corners at the temperatures where the trim puts the zero 1.8 to 2.7% from the LED pole on either side of a code change (tt at 2.5 and 5 C, slow at 62.5 and 65 C, fast at 25 and 27.5 C). Its rows are trim_zero, bw, peaking, eye and function with the specification's limits. doc/crossings.md holds one run of it on the extracted core. Every row is met there; the thinnest are the eye at ff, 85 C, 1.7 V with high passives (50.2%) and the bandwidth at the cold crossings with low passives (7.08 to 7.11 MHz).
+`signoff/crossings.toml` runs the ac and eye benches in CI at the seven crossings of the specification's ranges and at six mid-step cases: the sign-off corners at the temperatures where the trim puts the zero 1.8 to 2.7% from the LED pole on either side of a code change (tt at 2.5 and 5 C, slow at 62.5 and 65 C, fast at 25 and 27.5 C). Its rows are trim_zero, bw, peaking, eye and function with the specification's limits. doc/crossings.md holds its run in the CI run of 2026-12-22 at 03:43 UTC on the extracted core. Every row is met there; the thinnest are the eye at ff, 85 C, 1.7 V with high passives (50.05%) and the bandwidth at the cold crossings with low passives (7.08 to 7.12 MHz).
 
 ## Headroom
 
