@@ -5,13 +5,15 @@ iritia is a fully differential transimpedance amplifier for visible-light links 
 ## Features
 
 - Mid-band transimpedance of 91 to 93 dBOhm, trimmed zero within 2% of a 3 MHz LED pole
-- Equalized bandwidth of 8 MHz or more behind the LED pole, 28 Mb/s PRBS7 eye open 67% or more
+- Equalized bandwidth of 8 MHz or more behind the LED pole and 28 Mb/s PRBS7 eye open 67% or more at the sign-off corners (7.08 MHz and 50.05% at the worst crossings)
 - Two-bit RT and two-bit CT trim of both T-networks, twelve peaking codes 3.8 to 6.0% apart over a zero span of 1.72
-- 12 nA rms input-referred noise from 10 kHz to 10 MHz
+- 10.5 to 12.8 nA rms input-referred noise from 10 kHz to 10 MHz
 - Ambient light up to 20 uA removed by two alike degenerated sinks, transimpedance flat within 0.01 dB
 - 294 uA from 1.8 V at typical, under 0.5 uA in power-down with the ambient light on
-- Dummy input, photodiode return on a filtered supply, 2.2 nA of input current per mV of supply ripple
+- Dummy input, photodiode return on a filtered supply, 2.3 nA or less of input current per mV of supply ripple
 - Drawn core of 233 x 134 um (OTA, CMFB and both T-networks)
+
+The figures in this list come from the runs named under Electrical characteristics.
 
 ## Block diagram
 
