@@ -51,4 +51,6 @@ Each entry is a case where a block or bench did not work, with its cause and the
 - **Start-up run without a sample at t = 0.** ngspice with `uic` writes its first point at 2 ns. The ramp now starts from the operating point of a dead supply, which gives a sample at t = 0. Note that this state is not all zeros: the ambient photocurrent and the bench reference still flow, and leave the outputs at 0.42 and 0.50 V at typical.
 - **Wake bench stopped at 65 ns with the kit's pd2nw diode as the photodiode.** ngspice reported a timestep too small on a code-pin source, and the operating point of the channel with that diode landed in a wrong state (inp at 0.09 V). The bench's photodiode is a junction model of its own, 4 pF at its 0.75 V bias, and the run starts from a dead supply.
 - **Wake bench of 25 to 30 minutes a corner with a 1 MHz sequencer clock.** Each clock edge cost about 0.7 s of simulation with the sequencer on transistors, and the run needs 1.6 ms. On the node's 32.768 kHz clock the same run takes under 3 minutes.
+- **The sequencer's flip-flops miscounted on transistors.** The kit's standard-cell netlists carry no diffusion capacitance, and with time steps of 1 ns a flip-flop toggled twice on one edge. The decks that clock the sequencer put a breakpoint every 0.1 ns for 5 ns after each clock edge.
+- **Every bench about 7 times slower with the sequencer in the channel.** The standard cells dominate the device evaluation, and each of the trim's thirteen operating points needed gmin stepping. The trim now reads all codes from one copy of the T-network per code and one AC point, and the transient benches use KLU.
 - **Operating-point raw file rejected for a repeated name.** ngspice writes the first vector of a plot without a scale twice. The reader now accepts exactly that copy and still rejects any other repeat.
