@@ -9,6 +9,7 @@ OSDI = ROOT / "build" / "model" / "iritia_rx.osdi"
 # skip them for, so the decks here start the same way.
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 FALLBACKS = ("Dynamic gmin stepping failed", "True gmin stepping failed", "source stepping failed")
+RECOVERIES = re.compile(r"(True gmin stepping|Source stepping|source stepping) completed|Transient op finished successfully")
 FAILURES = ("error", "fatal", "aborted", "failed", "no such", "not available", "singular", "timestep too small")
 
 
@@ -32,6 +33,21 @@ def write_deck(folder, name, values, template=None):
     return path
 
 
+def recovered(lines, index):
+    """A failed gmin or source stepping is no error when a later method of the same
+    operating point converges (true gmin stepping, source stepping or the transient op
+    that ngspice falls back to), as happens for the channel with its sequencer at fast.
+    The same operating point ends where the next one starts."""
+    if not any(text in lines[index] for text in FALLBACKS):
+        return False
+    for line in lines[index + 1:]:
+        if "Starting dynamic gmin stepping" in line:
+            return False
+        if RECOVERIES.search(line):
+            return True
+    return False
+
+
 def run(deck, folder, allowed=()):
     """Runs ngspice in batch on a deck in folder; any error line or a non-zero exit fails."""
     folder = Path(folder)
@@ -43,12 +59,10 @@ def run(deck, folder, allowed=()):
         raise SimulationError("ngspice is not on PATH") from None
     output = result.stdout + result.stderr
     log.write_text(output)
-    # A failed gmin or source stepping is no error when the transient op that ngspice
-    # falls back to converges, as it does for the channel with its sequencer at fast.
-    if "Transient op finished successfully" in output:
-        allowed = (*allowed, *FALLBACKS)
-    bad = [line for line in output.splitlines()
-           if any(word in line.lower() for word in FAILURES) and not any(text in line for text in allowed)]
+    lines = output.splitlines()
+    bad = [line for index, line in enumerate(lines)
+           if any(word in line.lower() for word in FAILURES) and not any(text in line for text in allowed)
+           and not recovered(lines, index)]
     if result.returncode != 0 or bad:
         summary = "; ".join(line.strip() for line in bad[:5]) or f"exit status {result.returncode}"
         raise SimulationError(f"{Path(deck).name}: {summary} (log in {log})")

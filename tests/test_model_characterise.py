@@ -101,7 +101,7 @@ def test_thermal_voltage():
     assert np.isfinite(characterise.thermal_voltage(-40))
 
 
-def test_stepping_failure_passes_only_when_the_transient_op_converges(tmp_path, monkeypatch):
+def test_stepping_failure_passes_only_when_a_later_method_converges(tmp_path, monkeypatch):
     class Result:
         returncode = 0
         stderr = ""
@@ -115,5 +115,17 @@ def test_stepping_failure_passes_only_when_the_transient_op_converges(tmp_path, 
     monkeypatch.setattr(spice.subprocess, "run", lambda *args, **kwargs: Result(stepping + "Note: Transient op finished successfully\n"))
     spice.run(deck, tmp_path)
     monkeypatch.setattr(spice.subprocess, "run", lambda *args, **kwargs: Result(stepping))
+    with pytest.raises(spice.SimulationError, match="stepping failed"):
+        spice.run(deck, tmp_path)
+    # true gmin stepping converging after dynamic gmin stepping failed, as at fast
+    true_gmin = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                 "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n")
+    monkeypatch.setattr(spice.subprocess, "run", lambda *args, **kwargs: Result(true_gmin))
+    spice.run(deck, tmp_path)
+    # a convergence in a later operating point does not excuse an earlier one that failed
+    later = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+             "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+             "Note: Transient op finished successfully\n")
+    monkeypatch.setattr(spice.subprocess, "run", lambda *args, **kwargs: Result(later))
     with pytest.raises(spice.SimulationError, match="stepping failed"):
         spice.run(deck, tmp_path)
