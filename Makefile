@@ -11,7 +11,8 @@ export PYTHONPATH := $(CURDIR)/.pydeps:$(CURDIR)
 gmid:
 	python3 tools/gmid.py --out build/gmid
 
-sim:
+# The core is drawn first, so its extraction follows the schematic's sizes.
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 signoff:

@@ -53,4 +53,6 @@ Each entry is a case where a block or bench did not work, with its cause and the
 - **Wake bench of 25 to 30 minutes a corner with a 1 MHz sequencer clock.** Each clock edge cost about 0.7 s of simulation with the sequencer on transistors, and the run needs 1.6 ms. On the node's 32.768 kHz clock the same run takes under 3 minutes.
 - **The sequencer's flip-flops miscounted on transistors.** The kit's standard-cell netlists carry no diffusion capacitance, and with time steps of 1 ns a flip-flop toggled twice on one edge. The decks that clock the sequencer put a breakpoint every 0.1 ns for 5 ns after each clock edge.
 - **Every bench about 7 times slower with the sequencer in the channel.** The standard cells dominate the device evaluation, and each of the trim's thirteen operating points needed gmin stepping. The trim now reads all codes from one copy of the T-network per code and one AC point, and the transient benches use KLU.
+- **CI of 37 minutes, with the model bench failing at fast.** Two causes. The whole CI ran the sequencer's standard cells in every bench, although it acts only in the startup and wake benches: the benches that hold rst_n low now include a stand-in with its outputs tied to the reset levels (Benches and measurement in the README). And the model bench treated a failed dynamic gmin stepping as an error unless a transient operating point followed; at fast ngspice recovered by true gmin stepping instead, which is as converged. A failed step now passes only when a later method of the same operating point completes.
+- **The lead across RF1 drawn at 4.8 um after it was set to 4.85 um.** A `signoff sim` run took the core's extraction from a drawing made before the change, because `make layout` had not been run since. CI draws the core from the sources and was not affected. `make sim` now draws the core first.
 - **Operating-point raw file rejected for a repeated name.** ngspice writes the first vector of a plot without a scale twice. The reader now accepts exactly that copy and still rejects any other repeat.
