@@ -24,7 +24,7 @@ unit:
 # The configurations run side by side, each into its own log, which are printed
 # in turn once all have ended; the target fails if any run failed.
 test: unit layout
-	@echo "open items (signoff/pending):"; cat signoff/pending
+	@echo "open items (signoff/pending):"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "(none)"; fi
 	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
