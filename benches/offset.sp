@@ -12,7 +12,8 @@ xdut avdd 0 dvdd 0 vpd inp inn outp outn iref rt0 rt1 ct0 ct1 pd clk rst_n ready
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/trim.inc
 
-* KLU, as in the eye bench.
+* KLU, as in the eye bench; on this deck's operating point it takes the same
+* time as SPARSE 1.3.
 .option klu
 
 .control

@@ -3,7 +3,7 @@
 * (fixture.inc), so the sequencer's flip-flops stay in START and its outputs never
 * move: bias_on high, hold, fast and ready low (state START in rtl/iritia_seq.sv).
 * The gate-level netlist on the kit's standard-cell transistors makes those runs
-* about five times slower while it does nothing, so these benches tie its outputs
+* three to five times slower while it does nothing, so these benches tie its outputs
 * to the rails instead; the outputs drive only gates. The startup and wake benches,
 * where the sequencer acts, run the gate-level netlist.
 .subckt iritia_seq clk rst_n pd bias_on hold fast ready dvdd dvss
