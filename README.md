@@ -198,7 +198,6 @@ Other targets:
 
 Each bench is a plain ngspice deck in `benches/` around the fixture `benches/fixture.inc`: the supply, the 5 uA reference with 10 MOhm, the photodiode (4 pF from vpd and its photocurrents), the LED pole as a noiseless RC at `fled`, the code pins through 1 kOhm, dvdd, pd, clk and rst_n through 1 kOhm with rst_n low, and 200 fF MIM loads. Every deck trims first through `benches/trim.inc`.
 
-The sequencer acts only in the startup and wake benches, which run its gate-level netlist on the kit's standard-cell transistors. Every other bench holds `rst_n` low, so the sequencer stays in its reset state, and includes `benches/seq_reset.inc` instead: the same ports, with bias_on tied to dvdd and hold, fast and ready to dvss, the levels of START (a unit test reads them from the RTL). The standard cells made those runs three to five times slower while they did nothing. Compared on one extracted core at tt, `signoff sim` gave an eye of 72.5466% with the gate-level netlist and with the stand-in (3 min 18 s against 57 s), and the deck of offset mismatch sample 7 at tt from the CI run of 2026-12-22 at 03:43 UTC, run in ngspice with an operating point in place of the 50 us transient, gave 0.0982416 mV both ways (14.3 s against 2.8 s).
 
 | bench | figures |
 |---|---|
