@@ -143,7 +143,8 @@ def post_wake(folder):
     resets = wake.edges(time, run.vector("v(rst_n)"), threshold, rising=True)
     if resets.size != 1 or pd_falls.size != 2 or pd_rises.size != 2:
         raise MeasureError(
-            f"wake.raw: expected one reset release and two power-down pulses, found {resets.size} and {pd_rises.size}"
+            f"wake.raw: expected one reset release and two power-down pulses, found {resets.size} releases, "
+            f"{pd_rises.size} pd rises and {pd_falls.size} pd falls"
         )
 
     # WAKE-UPS

@@ -1,6 +1,7 @@
 import numpy as np
 
 from .errors import MeasureError
+from .settle import band_entry
 
 BAND = 1e-3
 SETTLED_SPAN = 20e-6
@@ -15,24 +16,6 @@ def edges(time, signal, threshold, rising):
         index = np.nonzero(above[:-1] & ~above[1:])[0]
     fraction = (threshold - signal[index]) / (signal[index + 1] - signal[index])
     return time[index] + fraction * (time[index + 1] - time[index])
-
-
-def last_outside(time, error, band, start):
-    """Last time after start at which |error| leaves the band, or start when it never does."""
-    after = time >= start
-    moments = time[after]
-    inside = np.abs(error[after]) <= band
-    outside = np.nonzero(~inside)[0]
-    if outside.size == 0:
-        return start
-    index = outside[-1]
-    if index + 1 >= moments.size:
-        return None
-    value = error[after][index]
-    following = error[after][index + 1]
-    limit = np.sign(value) * band
-    fraction = (value - limit) / (value - following)
-    return float(moments[index] + fraction * (moments[index + 1] - moments[index]))
 
 
 def wake(time, vod, ready, start, end, threshold, band=BAND, settled_span=SETTLED_SPAN):
@@ -52,8 +35,9 @@ def wake(time, vod, ready, start, end, threshold, band=BAND, settled_span=SETTLE
         raise MeasureError(f"too few samples before {end * 1e6:g} us to take the settled value")
     final = float(np.mean(vod[span]))
 
-    awake = (time >= start) & (time <= end)
-    settled = last_outside(time[awake], vod[awake] - final, band, start)
+    until = time <= end
+    settled = band_entry(time[until], [vod[until] - final], [band], start)
+    awake = (time >= start) & until
     if settled is None or settled > end - settled_span:
         raise MeasureError(f"the output is not settled within {band * 1e3:g} mV before {end * 1e6:g} us")
 
