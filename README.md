@@ -21,24 +21,24 @@ iritia is a fully differential optical receive channel for SKY130. A photodiode 
 
 ## Results
 
-Worst figure of each row at each corner, with the drawn core extracted and the bias, servo and sequencer as schematics, from `signoff run signoff/iritia.toml` in the CI run of 2026-12-22 at 05:28 UTC (commit 9124578), which ended in SIGNOFF PASS. The table was made by `python3 tools/results_table.py signoff/iritia.toml build/signoff/iritia/spec/values.csv`. Corners: tt (1.8 V, 27 C), slow (ss, 1.7 V, -40 C, res and cap high), fast (ff, 1.9 V, 85 C, res and cap low). Rows with two ambient values show the worse, and offset shows the worst of its 30 mismatch samples. The schematic-only comparison of earlier runs was not made again after the power-down work.
+Worst figure of each row at each corner, with the drawn core extracted and the bias, servo and sequencer as schematics, from `signoff run signoff/iritia.toml` in the CI run of 2026-12-22 at 06:24 UTC (commit 85eee65), which ended in SIGNOFF PASS. The table was made by `python3 tools/results_table.py signoff/iritia.toml build/signoff/iritia/spec/values.csv`. Corners: tt (1.8 V, 27 C), slow (ss, 1.7 V, -40 C, res and cap high), fast (ff, 1.9 V, 85 C, res and cap low). Rows with two ambient values show the worse, and offset shows the worst of its 30 mismatch samples. The schematic-only comparison of earlier runs was not made again after the power-down work.
 
 | row | limit | tt | slow | fast | unit |
 |---|---|---|---|---|---|
 | zt_mid | >= 90 | 92.32 | 93.18 | 91.21 | dBohm |
-| bw | >= 7 | 10.22 | 11.66 | 8.253 | MHz |
+| bw | >= 7 | 10.22 | 11.69 | 8.263 | MHz |
 | peaking | <= 1.5 | 0.05635 | 0.3377 | 0 | dB |
-| noise | <= 15 | 11.59 | 10.51 | 12.36 | nA |
-| noise_stretch (stretch) | <= 10 | 11.59 | 10.51 | 12.36 | nA |
+| noise | <= 15 | 11.59 | 10.52 | 12.36 | nA |
+| noise_stretch (stretch) | <= 10 | 11.59 | 10.52 | 12.36 | nA |
 | eye | >= 50 | 72.47 | 78.11 | 67.42 | % |
 | function_tt | <= 0 | 0 | not held here | not held here |  |
 | function | <= 0 | 0 | 0 | 0 |  |
 | zt_flat | <= 1 | 0.0049 | 0.0095 | 0.0036 | dB |
 | zt_flat50 (stretch) | <= 1 | 0.184 | 5.618 | 3.877 | dB |
-| offset | <= 0.6 | 0.2554 | 0.2472 | 0.2919 | mV |
+| offset | <= 0.6 | 0.2554 | 0.2473 | 0.2919 | mV |
 | idd | <= 300 | 294.2 | not held here | not held here | uA |
-| pm_diff | >= 45 | 45.11 | 45.23 | 45.83 | deg |
-| pm_cm | >= 45 | 86.98 | 82.2 | 96 | deg |
+| pm_diff | >= 45 | 45.1 | 45.06 | 45.57 | deg |
+| pm_cm | >= 45 | 86.96 | 82.21 | 95.99 | deg |
 | pm_servo | >= 60 | 80.21 | 80.39 | 79.83 | deg |
 | startup | <= 1000 | 344 | 387.5 | 343.3 | us |
 | model_bw | <= 10 | 1.417 | 0.367 | 1.868 | % |
@@ -52,17 +52,17 @@ Worst figure of each row at each corner, with the drawn core extracted and the b
 | model_bw_4p4 | <= 10 | 2.237 | 3.957 | 4.614 | % |
 | model_noise | <= 15 | 6.127 | 6.843 | 9.114 | % |
 | model_servo | <= 25 | 5.232 | 5.605 | 4.056 | % |
-| offset_nominal | <= 0.6 | 0.03314 | 0.004025 | 0.06895 | mV |
+| offset_nominal | <= 0.6 | 0.03314 | 0.00403 | 0.06895 | mV |
 | idd_corners | <= 300 | 294.2 | 291.7 | 296.4 | uA |
-| trim_zero | >= -6 and <= 6 | 1.008 | 1.539 | -0.3047 | % |
+| trim_zero | >= -6 and <= 6 | 1.007 | 1.539 | -0.3047 | % |
 | servo_corner_low | >= 1 | 1.785 | 1.667 | 1.91 | kHz |
 | servo_corner_high | <= 8 | 3.855 | 3.3 | 4.607 | kHz |
-| psrr | <= 2.5 | 1.1 | 2.274 | 2.165 | nA/mV |
+| psrr | <= 2.5 | 1.202 | 2.309 | 2.153 | nA/mV |
 | wake | <= 600 | 538.5 | 538.6 | 538.5 | us |
 | wake_ready | <= 0 | 0 | 0 | 0 |  |
 | idd_pd | <= 0.5 | 0.03257 | 0.01897 | 0.2015 | uA |
 
-The thinnest margins are the differential phase margin at the highest-boost code (45.11 degrees at tt and 45.23 at slow, RT 3 and CT 1) and the eye at ff, 85 C, 1.7 V with high passives (50.05%, doc/crossings.md, same CI run), which the trim sets to the same code. The phase margin moves by up to 0.27 degree with ngspice's pivoting alone (doc/failures.md), and a larger lead across RF1 trades one margin for the other (doc/failures.md). The stretch rows are printed and gate nothing.
+The thinnest margins are the differential phase margin at the highest-boost code (45.06 degrees at slow and 45.10 at tt, RT 3 and CT 1) and the eye at ff, 85 C, 1.7 V with high passives (50.05%, doc/crossings.md, same CI run), which the trim sets to the same code. The phase margin moves by up to 0.27 degree with ngspice's pivoting alone (doc/failures.md), and a larger lead across RF1 trades one margin for the other (doc/failures.md). The stretch rows are printed and gate nothing.
 
 The design targets for margin before extraction (eye 55%, 7.5 MHz, peaking 1.2 dB, 50 degrees at every corner and crossing) are not reached. The attempts and their figures are in doc/failures.md.
 
@@ -74,7 +74,7 @@ Both plots are from the run above, at the typical corner with 20 uA of ambient l
 
 ## Crossings and mid-step cases
 
-`signoff/crossings.toml` runs the ac and eye benches in CI at the seven crossings of the specification's ranges and at six mid-step cases: the sign-off corners at the temperatures where the trim puts the zero 1.8 to 2.7% from the LED pole on either side of a code change (tt at 2.5 and 5 C, slow at 62.5 and 65 C, fast at 25 and 27.5 C). Its rows are trim_zero, bw, peaking, eye and function with the specification's limits. doc/crossings.md holds its run in the CI run of 2026-12-22 at 05:28 UTC on the extracted core. Every row is met there; the thinnest are the eye at ff, 85 C, 1.7 V with high passives (50.05%) and the bandwidth at the cold crossings and with low passives (7.087 to 7.097 MHz).
+`signoff/crossings.toml` runs the ac and eye benches in CI at the seven crossings of the specification's ranges and at six mid-step cases: the sign-off corners at the temperatures where the trim puts the zero 1.8 to 2.7% from the LED pole on either side of a code change (tt at 2.5 and 5 C, slow at 62.5 and 65 C, fast at 25 and 27.5 C). Its rows are trim_zero, bw, peaking, eye and function with the specification's limits. doc/crossings.md holds its run in the CI run of 2026-12-22 at 06:24 UTC on the extracted core. Every row is met there; the thinnest are the eye at ff, 85 C, 1.7 V with high passives (50.05%) and the bandwidth at the cold crossings and with low passives (7.08 to 7.12 MHz).
 
 ## Headroom
 
@@ -89,7 +89,7 @@ A larger drop for the folding sources trades the one against the other; the OTA 
 
 The core is drawn by `layout/iritia_core.py` with gdstk, from kit devices made by Magic's generators (`layout/kit.py`), and placed and wired by the scripts of each block (`layout/ota.py`, `layout/cmfb.py`, `layout/tnet.py`). The input pair is common-centroid (ABBA fingers with dummies), the CMFB's sense pairs share one row mirrored about its centre, the switch that opens the CMFB's divider in power-down sits beside the divider's lower half, and the two T-networks are mirrored about the centre line, with each MIM's bottom plate on the node the schematic puts second. The MIMs' top-plate vias cover a fifth of the plate along the edge where their wiring arrives, because Magic counts the met4 over met3 inside a MIM as capacitance on top of the model and full coverage overstated each capacitor by about 4%.
 
-The core is 233.0 by 134.5 um (31,338 um2, `signoff run signoff/core.toml` in the CI run of 2026-12-22 at 05:28 UTC, which also gave the figures below). `signoff/core.toml` checks it alone: zero DRC errors in KLayout's deck and Magic's rules, an LVS match, and the core's open-loop differential gain at 1 kHz (37.8 dB worst, fast, against a 32 dB row). `make layout` writes build/gds/iritia_core.gds; no GDS or extraction output is committed.
+The core is 233.0 by 134.5 um (31,338 um2, `signoff run signoff/core.toml` in the CI run of 2026-12-22 at 06:24 UTC, which also gave the figures below). `signoff/core.toml` checks it alone: zero DRC errors in KLayout's deck and Magic's rules, an LVS match, and the core's open-loop differential gain at 1 kHz (37.8 dB worst, fast, against a 32 dB row). `make layout` writes build/gds/iritia_core.gds; no GDS or extraction output is committed.
 
 ![Core layout](doc/plots/core_layout.png)
 
@@ -173,7 +173,7 @@ Two commands do everything on a fresh machine:
 - `make signoff` runs every bench at every corner and prints the specification table.
 - `make test` compiles the Verilog-A model, runs the Python tests (pytest), draws the core, then runs `signoff run` on each configuration in `signoff/`: `iritia.toml` (every row of the specification and the project's rows, with the extracted core, the model, the sequencer's benches and its flow), `crossings.toml` (the crossings and mid-step cases) and `core.toml` (the drawn core alone, kind analog).
 
-`.ci/run` installs what these need (Python packages into `.pydeps` inside the clone; ngspice, Magic, netgen and KLayout from Debian where missing) and calls `make test`. The last CI run on a clean clone (2026-12-22, 05:28 UTC, commit 9124578) took 21 min 43 s of wall time on 8 cores and ended in SIGNOFF PASS for all three configurations. The wake bench, about 12 minutes a corner, is its longest run.
+`.ci/run` installs what these need (Python packages into `.pydeps` inside the clone; ngspice, Magic, netgen and KLayout from Debian where missing) and calls `make test`. The last CI run on a clean clone (2026-12-22, 06:24 UTC, commit 85eee65) took 31 min 53 s of wall time on 8 cores and ended in SIGNOFF PASS for all three configurations. That is over the 30 minute aim (listed in `signoff/pending`): the sequencer's gate-level netlist is in every bench, as finding P3 of the design review requires, and makes each run three to five times slower.
 
 The project needs `signoff`, the sign-off command of this design flow. It judges every row of the specification from the project's own benches. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed items, all of which are listed in `signoff/pending`.
 
@@ -230,7 +230,7 @@ Eye, bandwidth, peaking, noise, settling and loop margins are measured from the 
 
 ## Status
 
-Every part of the specification is built. In the last CI run (2026-12-22, 05:28 UTC) every row of the specification and every project row is met on the extracted core, every planted fault is caught, and the crossing and core configurations pass; `signoff/pending` is empty. The two stretch rows, noise_stretch and zt_flat50, are missed and gate nothing. The thinnest margins are named under Results.
+Every part of the specification is built. In the last CI run (2026-12-22, 06:24 UTC) every row of the specification and every project row is met on the extracted core, every planted fault is caught, and the crossing and core configurations pass. `signoff/pending` holds only the CI time, over its 30 minute aim. The two stretch rows, noise_stretch and zt_flat50, are missed and gate nothing. The thinnest margins are named under Results.
 
 Design failures met while building, with their causes and fixes, are in doc/failures.md. The faults found in the plan and in the first cut, and the test or run that covers each, are in doc/design_review.rst.
 
