@@ -173,7 +173,7 @@ Two commands do everything on a fresh machine:
 - `make signoff` runs every bench at every corner and prints the specification table.
 - `make test` compiles the Verilog-A model, runs the Python tests (pytest), draws the core, then runs `signoff run` on each configuration in `signoff/`: `iritia.toml` (every row of the specification and the project's rows, with the extracted core, the model, the sequencer's benches and its flow), `crossings.toml` (the crossings and mid-step cases) and `core.toml` (the drawn core alone, kind analog).
 
-`.ci/run` installs what these need (Python packages into `.pydeps` inside the clone; ngspice, Magic, netgen and KLayout from Debian where missing) and calls `make test`. The last CI run on a clean clone (2026-12-22, 06:24 UTC, commit 85eee65) took 31 min 53 s of wall time on 8 cores and ended in SIGNOFF PASS for all three configurations. That is over the 30 minute aim (listed in `signoff/pending`): the sequencer's gate-level netlist is in every bench, as finding P3 of the design review requires, and makes each run three to five times slower.
+`.ci/run` installs what these need (Python packages into `.pydeps` inside the clone; ngspice, Magic, netgen and KLayout from Debian where missing) and calls `make test`. The last two CI runs on clean clones (2026-12-22, 06:24 UTC, commit 85eee65, and 07:05 UTC, commit 431e248, which changed only documents) took 31 min 53 s and 40 min 0 s of wall time on 8 cores and ended in SIGNOFF PASS for all three configurations, with the same figures. That is over the 30 minute aim (listed in `signoff/pending`): the sequencer's gate-level netlist is in every bench, as finding P3 of the design review requires, and makes each run three to five times slower.
 
 The project needs `signoff`, the sign-off command of this design flow. It judges every row of the specification from the project's own benches. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed items, all of which are listed in `signoff/pending`.
 

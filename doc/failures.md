@@ -54,7 +54,7 @@ Each entry is a case where a block or bench did not work, with its cause and the
 - **The sequencer's flip-flops miscounted on transistors.** The kit's standard-cell netlists carry no diffusion capacitance, and with time steps of 1 ns a flip-flop toggled twice on one edge. The decks that clock the sequencer put a breakpoint every 0.1 ns for 5 ns after each clock edge.
 - **Every bench about 7 times slower with the sequencer in the channel.** The standard cells dominate the device evaluation, and each of the trim's thirteen operating points needed gmin stepping. The trim now reads all codes from one copy of the T-network per code and one AC point, and the transient benches use KLU.
 - **Model bench exited at the fast corner in CI.** It treated a failed dynamic gmin stepping as an error unless a transient operating point followed; at fast ngspice recovered by true gmin stepping instead, which is as converged. A failed step now passes only when a later method of the same operating point completes.
-- **CI over its 30 minute aim** (37 min 24 s in the CI run of 2026-12-22 at 03:43 UTC, 31 min 53 s in that of 06:24 UTC). The sequencer's standard cells in every bench make each run three to five times slower. A stand-in that tied the sequencer's outputs to their reset levels in every bench but startup and wake brought CI to 21 min 43 s (CI run of 2026-12-22 at 05:28 UTC), with the same eye and offset figures as the gate-level netlist on the same core, but it was taken out again: finding P3 of the design review is covered by every row at every corner with the sequencer's gate-level netlist in the channel, and the stand-in would have left that to the startup, wake and model benches. The CI time stays open.
+- **CI over its 30 minute aim** (37 min 24 s in the CI run of 2026-12-22 at 03:43 UTC, 31 min 53 s and 40 min 0 s in those of 06:24 and 07:05 UTC). The sequencer's standard cells in every bench make each run three to five times slower. A stand-in that tied the sequencer's outputs to their reset levels in every bench but startup and wake brought CI to 21 min 43 s (CI run of 2026-12-22 at 05:28 UTC), with the same eye and offset figures as the gate-level netlist on the same core, but it was taken out again: finding P3 of the design review is covered by every row at every corner with the sequencer's gate-level netlist in the channel, and the stand-in would have left that to the startup, wake and model benches. The CI time stays open.
 - **The lead across RF1 drawn at 4.8 um after it was set to 4.85 um.** A `signoff sim` run took the core's extraction from a drawing made before the change, because `make layout` had not been run since. CI draws the core from the sources and was not affected. `make sim` now draws the core first.
 - **No lead size gives both thin margins room.** At the highest-boost code (RT 3, CT 1) the differential loop has its least phase margin, and the trim chooses the same code at ff, 85 C, 1.7 V with high passives, where the eye is thinnest. On the extracted core with the lead across RF1 at 4.8 um (decks from `signoff sim` with the sequencer's outputs tied to their reset levels, the leads' sizes changed in the extracted netlist, run in ngspice), the phase margin at slow with 20 uA and the eye at that crossing were: CF 4.8 um 44.99 degrees and 50.15%; 5.0 um 45.32 and 49.75%; 5.2 um 45.67 and 49.34%; 5.5 um 46.22 and 48.72%; with CF at 4.8 um and the lead across RF2 at 3.2 um 45.23 and 49.73%, at 3.6 um 45.50 and 49.26%. Each tenth of a degree costs about a tenth of a point of eye, since the extra damping slows the same code that sets the eye. The leads stay at 4.85 and 2.8 um, which gave 45.06 degrees at slow (45.10 at tt) and 50.05% in the CI run of 2026-12-22 at 06:24 UTC. More margin on both would need a change to that code's boost, not to the leads; that was not tried.
 - **Operating-point raw file rejected for a repeated name.** ngspice writes the first vector of a plot without a scale twice. The reader now accepts exactly that copy and still rejects any other repeat.
