@@ -9,7 +9,7 @@
 xchannel avdd 0 vpd inp inn gatep gaten sinkp inn outp outn cmc_ota cmc iref rt0 rt1 ct0 ct1 bias_on hold fast iritia_channel
 xseq clk rst_n pd bias_on hold fast ready dvdd 0 iritia_seq
 .include $ROOT/cells/iritia_channel.spice
-.include $ROOT/cells/iritia_seq.spice
+.include $ROOT/benches/seq_reset.inc
 .include $ROOT/cells/iritia_core.spice
 
 * differential: OTA gates from the T-network inputs

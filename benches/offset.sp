@@ -6,14 +6,13 @@
 vdata data 0 dc 0
 xdut avdd 0 dvdd 0 vpd inp inn outp outn iref rt0 rt1 ct0 ct1 pd clk rst_n ready iritia_rx
 .include $ROOT/cells/iritia_rx.spice
-.include $ROOT/cells/iritia_seq.spice
+.include $ROOT/benches/seq_reset.inc
 .include $ROOT/cells/iritia_channel.spice
 .include $ROOT/cells/iritia_core.spice
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/trim.inc
 
-* KLU solves the channel with the sequencer's standard cells in about 70% of the
-* time that SPARSE 1.3 takes.
+* KLU, as in the eye bench.
 .option klu
 
 .control
