@@ -22,13 +22,18 @@ unit:
 	python3 -m pytest -q tests
 
 # The configurations run side by side, each into its own log, which are printed
-# in turn once all have ended; the target fails if any run failed.
+# in turn once all have ended; the target fails if any run failed. Each run takes
+# all 8 cores. signoff/iritia.toml runs longest, with its wake runs queued last and
+# its faults after all its rows, so the others run at a lower priority and take the
+# cores it leaves idle instead of slowing it down.
+LONGEST := signoff/iritia.toml
 test: unit layout
 	@echo "open items (signoff/pending):"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "(none)"; fi
 	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  (signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status) & \
+	  name=$$(basename $$config .toml); priority=10; \
+	  if [ $$config = $(LONGEST) ]; then priority=0; fi; \
+	  (nice -n $$priority signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status) & \
 	done; wait
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); cat build/logs/$$name.log; \
