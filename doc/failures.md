@@ -54,7 +54,26 @@ Each entry is a case where a block or bench did not work, with its cause and the
 - **The sequencer's flip-flops miscounted on transistors.** The kit's standard-cell netlists carry no diffusion capacitance, and with time steps of 1 ns a flip-flop toggled twice on one edge. The decks that clock the sequencer put a breakpoint every 0.1 ns for 5 ns after each clock edge.
 - **Every bench about 7 times slower with the sequencer in the channel.** The standard cells dominate the device evaluation, and each of the trim's thirteen operating points needed gmin stepping. The trim now reads all codes from one copy of the T-network per code and one AC point, and the transient benches use KLU.
 - **Model bench exited at the fast corner in CI.** It treated a failed dynamic gmin stepping as an error unless a transient operating point followed; at fast ngspice recovered by true gmin stepping instead, which is as converged. A failed step now passes only when a later method of the same operating point completes.
-- **CI over its 30 minute aim** (37 min 24 s in the CI run of 2026-12-22 at 03:43 UTC, 31 min 53 s and 40 min 0 s in those of 06:24 and 07:05 UTC). The sequencer's standard cells in every bench make each run three to five times slower. A stand-in that tied the sequencer's outputs to their reset levels in every bench but startup and wake brought CI to 21 min 43 s (CI run of 2026-12-22 at 05:28 UTC), with the same eye and offset figures as the gate-level netlist on the same core, but it was taken out again: finding P3 of the design review is covered by every row at every corner with the sequencer's gate-level netlist in the channel, and the stand-in would have left that to the startup, wake and model benches. The CI time stays open.
+- **CI over its 30 minute aim** (37 min 24 s in the CI run of 2026-12-22 at 03:43 UTC, 31 min 53 s and 40 min 0 s in those of 06:24 and 07:05 UTC). The sequencer's standard cells in every bench make each run three to five times slower. A stand-in that tied the sequencer's outputs to their reset levels in every bench but startup and wake brought CI to 21 min 43 s (CI run of 2026-12-22 at 05:28 UTC), with the same eye and offset figures as the gate-level netlist on the same core, but it was taken out again: finding P3 of the design review is covered by every row at every corner with the sequencer's gate-level netlist in the channel, and the stand-in would have left that to the startup, wake and model benches. The gate-level netlist now stays in the benches where the sequencer's state moves, in the ac bench at every corner of both configurations and in psrr, and the others take the stand-in again (next entry).
+- **Where the CI time went, bench by bench.** Each bench was run alone at tt with `signoff sim signoff/iritia.toml BENCH --corner tt -j 1` on 2026-12-22 between 16:45 and 17:10 UTC, on the drawn core of commit 0912b44, once with the gate-level netlist and once with the reset-state stand-in, one or two runs at a time on a machine shared with other simulations (load 6 to 14 on 8 cores). The seconds are per run, post script included, from `tools/ci_times.py` on those runs' folders. The counts are the runs of one CI run, at every corner, ambient value and mismatch sample, with those of the crossings and of the planted faults after the plus sign.
+
+  | bench | runs | gate-level (s) | stand-in (s) | figures at tt, gate-level | stand-in |
+  |---|---|---|---|---|---|
+  | loops | 6 | 557 | 77 | pm_diff 45.102, pm_cm 86.979, pm_servo 85.446 deg, servo corner 1.7845 kHz (0 uA) | 45.105, 86.978, 85.446, 1.7845 |
+  | offset | 186 + 6 | 16 | 3 | 0.032004 and 0.033136 mV (0 and 20 uA, no mismatch) | 0.032006, 0.033136 |
+  | eye | 3 + 13 | 160 | 34 | 72.471%, 0 bit errors | 72.471%, 0 |
+  | noise | 3 | 32 | 6 | 11.587 nA | 11.587 |
+  | ambient | 3 | 34 | 6 | spread 0.0049 and 0.184 dB | 0.0049, 0.184 |
+  | supply | 3 | 17 | 3 | 294.22 uA | 294.22 |
+  | psrr | 3 | 29 | 5 | 1.2021 nA/mV | 1.1001, so it stays gate-level |
+  | ac | 6 + 26 | 33 | not run | gate-level | |
+  | startup | 3 | 49 | not run | gate-level | |
+  | wake | 3 | 650 | not run | gate-level | |
+  | model | 3 + 3 | 60 | not run | its own decks | |
+
+  The stand-in's figures agree with the gate-level ones within the spread that the trim printout shows from run to run (its zero error read 0.953, 1.007 or 1.0083% at tt with either netlist), except psrr. That figure is the peak of a small differential residue at 13.3 MHz and moves with the path by which ngspice reaches the operating point: the gate-level deck of that run, run again in ngspice with reltol 1e-6, gave 1.2858 nA/mV, and a stand-in with the netlist's own output buffers gave 1.0995 at the default tolerance and 1.2021 at the tight one. It is known to about 0.2 nA/mV against its 2.5 nA/mV limit, and its bench keeps the gate-level netlist, which costs about 90 s of CPU a CI run. The mismatch samples of the offset row were run with the stand-in only (3 s each).
+
+  Each configuration runs on all 8 cores, so the three side by side held up to 24 simulations on 8 cores. Over the whole CI run these benches came to about 9,700 s of CPU in signoff/iritia.toml and 2,900 s in the crossings, and come to about 3,800 and 1,300 s with the stand-in; the flow, the logic bench, the extractions and LVS are not counted. The wake runs stay the longest (650 s at tt) and signoff queues them after every other row of signoff/iritia.toml, and the planted faults run after all rows. `make test` now starts the core and crossing configurations at a lower priority, so that they take the cores that signoff/iritia.toml leaves idle. The CI time is estimated at 19 to 23 minutes from these figures: about 4 minutes for the 1,700 s of CPU queued ahead of the wake runs on 8 cores, 11 to 13 minutes for the wake runs themselves, 3 to 4 minutes for the faults (two rounds of the model bench on 2 cores and a fresh extraction), and 1 to 2 minutes of unit tests and drawing first. Counted the same way, the gate-level benches came to about 13,000 s of CPU, 27 minutes on 8 cores, against the 32 and 40 minutes that CI took, so the estimate may run a few minutes short. No whole CI run was made to check it.
 - **The lead across RF1 drawn at 4.8 um after it was set to 4.85 um.** A `signoff sim` run took the core's extraction from a drawing made before the change, because `make layout` had not been run since. CI draws the core from the sources and was not affected. `make sim` now draws the core first.
 - **No lead size gives both thin margins room.** At the highest-boost code (RT 3, CT 1) the differential loop has its least phase margin, and the trim chooses the same code at ff, 85 C, 1.7 V with high passives, where the eye is thinnest. On the extracted core with the lead across RF1 at 4.8 um (decks from `signoff sim` with the sequencer's outputs tied to their reset levels, the leads' sizes changed in the extracted netlist, run in ngspice), the phase margin at slow with 20 uA and the eye at that crossing were: CF 4.8 um 44.99 degrees and 50.15%; 5.0 um 45.32 and 49.75%; 5.2 um 45.67 and 49.34%; 5.5 um 46.22 and 48.72%; with CF at 4.8 um and the lead across RF2 at 3.2 um 45.23 and 49.73%, at 3.6 um 45.50 and 49.26%. Each tenth of a degree costs about a tenth of a point of eye, since the extra damping slows the same code that sets the eye. The leads stay at 4.85 and 2.8 um, which gave 45.06 degrees at slow (45.10 at tt) and 50.05% in the CI run of 2026-12-22 at 06:24 UTC. More margin on both would need a change to that code's boost, not to the leads; that was not tried.
 - **Operating-point raw file rejected for a repeated name.** ngspice writes the first vector of a plot without a scale twice. The reader now accepts exactly that copy and still rejects any other repeat.
