@@ -172,7 +172,7 @@ def tnet_cell():
     # RT STRING
     ends = {}
     top = j_top - 2.4
-    for name in ("rtb", "rts1", "rts2"):
+    for name in ("rtb", "rts1", "rts2", "rtx"):
         size = sizes["x" + name]
         device = kit.res_high_po(size["w"], size["l"], viagl=100, viagr=100)
         terminals = kit.res_terminals(device)
@@ -188,20 +188,22 @@ def tnet_cell():
     kit.via_stack(cell, "met1", "met3", k_pad[0], k_pad[1], k_pad[2], k_pad[3])
     kit.rect(cell, "met3", K_BUS, k_pad[1], k_pad[2], k_pad[3])
 
-    # series links r1 and r2 across the ring edges
+    # series links r1, r2 and b across the ring edges
     r1 = (ends["rts1"][1][0], ends["rts1"][1][1], ends["rts1"][1][2], ends["rtb"][0][3])
     r2 = (ends["rts2"][1][0], ends["rts2"][1][1], ends["rts2"][1][2], ends["rts1"][0][3])
-    kit.rect(cell, "met1", *r1)
-    kit.rect(cell, "met1", *r2)
-    bottom_end = ends["rts2"][0]
+    b = (ends["rtx"][1][0], ends["rtx"][1][1], ends["rtx"][1][2], ends["rts2"][0][3])
+    for link in (r1, r2, b):
+        kit.rect(cell, "met1", *link)
+    bottom_end = ends["rtx"][0]
     kit.rect(cell, "met1", RT_X - 1.385, bottom_end[1], bottom_end[2], bottom_end[1] + 0.6)
 
     # RT switches: swr0 across rts1, swr1 across rts2
     for net, link, low_link, bus, gate in (("rt0", r1, r2, RT0_BUS, "gates_top"),
-                                           ("rt1", r2, None, RT1_BUS, "gates_bottom")):
+                                           ("rt1", r2, b, RT1_BUS, "gates_top")):
         size = sizes["xswr" + net[-1]]
         device = kit.nfet(size["w"], size["l"], 1, viagl=100, viagr=100)
-        y = (link[1] + link[3]) / 2 - 1.0
+        # swr1 sits lower, so that its top gate clears swr0's source coming down to r2
+        y = (link[1] + link[3]) / 2 - (1.5 if net == "rt1" else 1.0)
         kit.place(cell, device, RT_SWITCH_X, y)
         terminals = moved(kit.mos_terminals(device), RT_SWITCH_X, y)
         rings += terminals["ring_met1"]
@@ -237,6 +239,34 @@ def tnet_cell():
         kit.rect(cell, "met3", bus, cy - 0.2, bus + BUS_WIDTH, rail[1])
         kit.port(cell, net, "met3", bus, rail[0], bus + BUS_WIDTH, rail[1])
 
+    # RTX SWITCH
+    # One finger beside RTX: the drain strip rises on met2 to b, the source goes to the
+    # ring. The gate goes west on met2 under K to the ct1 bus, just above C1's k route.
+    size = sizes["xswx"]
+    device = kit.nfet(size["w"], size["l"], 1, viagl=100, viagr=100)
+    pad = kit.mos_terminals(device)["gates_bottom"][0]
+    y = switches[-1][1] - 0.4 + 0.7 - (pad[1] + pad[3]) / 2
+    kit.place(cell, device, RT_SWITCH_X, y)
+    terminals = moved(kit.mos_terminals(device), RT_SWITCH_X, y)
+    rings += terminals["ring_met1"]
+    drain, source = terminals["strips"]
+    # lower part of b only, since swr1's source lands on its upper part
+    landing = (b[1], b[1] + 1.7)
+    strip_vias(cell, drain, drain[3] - 1.7, drain[3] - 0.2)
+    kit.rect(cell, "met2", drain[0] - 0.07, drain[3] - 1.7, drain[2] + 0.07, landing[1])
+    kit.via_stack(cell, "met1", "met2", b[0], landing[0], b[2], landing[1])
+    kit.rect(cell, "met2", b[0], landing[0], drain[2] + 0.07, landing[1])
+    ring = max(terminals["ring_met1"], key=lambda bar: bar[2])
+    kit.rect(cell, "met1", source[0], source[1] + 0.2, ring[2], source[1] + 1.9)
+    pad = terminals["gates_bottom"][0]
+    cx, cy = (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2
+    kit.via_point(cell, "met1", "met2", cx, cy, long="x")
+    kit.rect(cell, "met2", CT1_BUS, cy - 0.13, cx, cy + 0.13)
+    kit.via_stack(cell, "met2", "met3", CT1_BUS, cy - 0.2, CT1_BUS + BUS_WIDTH, cy + 0.2, long="x")
+    ct1_low = cy - 0.2
+    spare = terminals["gates_top"][0]
+    kit.rect(cell, "met1", spare[0], spare[1], spare[2], spare[3] + 0.1)
+
     # FEEDBACK RESISTORS
     # RF1 and RF2 are alike, drawn side by side in one guard ring
     size = sizes["xrf1"]
@@ -258,7 +288,8 @@ def tnet_cell():
 
     # CODE BUSES
     for net, bus in (("ct0", CT0_BUS), ("ct1", CT1_BUS)):
-        kit.rect(cell, "met3", bus, switches[-1][1] - 3.0, bus + BUS_WIDTH, rail[1])
+        low = switches[-1][1] - 3.0 if net == "ct0" else min(switches[-1][1] - 3.0, ct1_low)
+        kit.rect(cell, "met3", bus, low, bus + BUS_WIDTH, rail[1])
         kit.port(cell, net, "met3", bus, rail[0], bus + BUS_WIDTH, rail[1])
 
     # IN AND OUT
@@ -414,7 +445,7 @@ def tnet_cell():
 
     # The schematic may hold parts that this script does not draw yet; LVS fails on
     # them, and the list says why.
-    drawn |= {"xrf1", "xrf2", "xrtb", "xrts1", "xrts2", "xswr0", "xswr1"}
+    drawn |= {"xrf1", "xrf2", "xrtb", "xrts1", "xrts2", "xrtx", "xswr0", "xswr1", "xswx"}
     missing = sorted(set(sizes) - drawn)
     if missing:
         print("iritia_tnet: not drawn: " + " ".join(missing), file=sys.stderr)

@@ -19,6 +19,9 @@ Each entry is a case where a block or bench did not work, with its cause and the
 - **Phase margin of 44 to 46 degrees at the highest boost code (RT 3, CT 1).** Tried: the output resistor from 128 to 110 kOhm (1.2 degrees more, 2.6 eye points less at the hot crossings, kept), a boost window topped at 2.7 (the table then spanned 1.63 and missed the cold crossings by 5.6%), and a lead across RF2 switched by rt1 through an NMOS whose channel sits at avss through long NMOS resistors (the operating point failed at the slow corner, where the kit's nfet_01v8 of 0.42/20 um gives no valid result, and with 8 um long resistors the branch loaded J enough to bend the trim table). The 50 degree design target is not reached.
 - **Phase margin of 44.99 degrees at the slow corner, highest boost code, after the power-down work.** The sequencer's standard cells in every deck change how ngspice pivots the AC solution, and the loop's phase at its crossing moved by up to 0.27 degree with the pivoting alone: an isolated copy of the sequencer, connected to nothing in the channel, gave the same shift, and with a pivot threshold of 0.1 the channel gave 44.995 degrees with or without the sequencer. The 45.26 degrees of the earlier runs was therefore a figure of the default pivoting, not of the circuit. The lead across RF1 grew from 4.8 to 4.85 um a side (2% more), which gave 45.08 degrees at the slow corner against an eye of 50.05% at ff, 85 C, 1.7 V with high passives (single-code and single-corner runs of `signoff sim`). Both margins are now under a tenth of a degree and a tenth of a point.
 
+- **Thin margins at the highest-boost code (RT 3, CT 1), cause.** On the extracted core at slow with 20 uA, the differential loop of that code crossed unity at 11.5 MHz with 45.2 degrees. Split at the crossing, the OTA's gain had -34.5 degrees: its output pole sits near 17 MHz, where the load is the feedback network in parallel with the output resistor (about 18 kOhm a side) and the capacitance is the 200 fF sampling load, about 40 fF of wiring and the devices. The feedback factor had 86 degrees against the 90 of a pure input capacitance: the T-network's pole, at the zero times the boost (8.7 MHz for a boost of 2.7), sits just under the crossing, so the network still adds lag there. By code at slow the margin was 45.1 to 48.7 degrees at CT 1, 48.7 to 51.4 at CT 2, 51.9 to 53.2 at CT 3 and 47.1 at CT 0: the smallest CT with the highest boost puts the network's pole highest. The extracted core lost 4.0 degrees against the schematic, 2.2 of them to the outputs' wiring. The trim sends ff, 85 C, 1.7 V with high passives to the same code, where the eye was held to 50% by that code's peaking (0.92 dB) and not by its bandwidth (10.4 MHz). A lead cannot serve both cases because they sit at the two ends of the input pair's gm, cold and slow against hot and fast (crossings at 11.5 and 8.8 MHz), and its damping slows the hot case. The figures come from single-code decks cut from `signoff sim` runs, with the sequencer's outputs tied to their reset levels, in ngspice alone.
+- **Thin margins at the highest-boost code, attempts.** (1) Less capacitance on the outputs: each 30 fF less a side gave 1.5 degrees and 0.2 points of eye, and turning over the code-0 lead's capacitor, whose bottom plate carries about 12 fF of each output's wiring, 0.7 degree. Too little for a redrawn core, not built. (2) An input pair of 400 um instead of 200 um: its gate capacitance outweighed the higher gm/ID (eye 43.5% on the schematic core). The output resistor at 91 or 128 kOhm traded 1.2 degrees for about 3 eye points either way. (3) About 3 kOhm in series under the RT string, shorted by ct1, so that CT code 1 runs at a boost of 1.9 to 2.1, with C0 taken down and C2 up by the same area so that codes 2 and 3 keep their CT, and code 1's CT 14% smaller so that its zeros stay in the table. With the lead across RF1 grown to 6.5 um as well it gave 50.0 degrees at slow and an eye of 55.4%, but the cold crossing with low passives fell to 6.95 MHz, because the lead also slows the lowest-boost codes of CT 3. Without the larger lead it is the design now: in `signoff sim` runs of 2026-12-22 at 17:40 to 17:47 UTC on the extracted core, pm_diff 46.84 degrees at slow (45.06 before), 48.12 at tt and 49.31 at fast, the eye 58.0% at ff, 85 C, 1.7 V with high passives (50.05%) and 59.7% at ff, 85 C, 1.9 V with high passives (52.3%), and 7.09 MHz at the cold crossing with low passives, as before. The 50 degree aim is not reached: at slow, CT 0 (47.1) and CT 1 (46.8 to 47.3) are now held by the OTA's output pole. A lead across RF1 switched in for codes 0 to 2 would add about 3 degrees at about the same cost in eye points, and was not built. The table's largest step is now 6.0% (CT 2 to CT 1), and its top code sits 2.5% under the pole at ff, 85 C, 1.7 V with high passives. The mid-step cases moved with the table: tt at 5 and 7.5 C, slow at 35 and 37.5 C.
+
 ## Trim
 
 - **Zeros up to 9% off after CF moved inside the T-network.** The search took the shunt current as the sum of the currents through RF1 and RF2 from their DC values, so the lead capacitors' current was counted as shunt current. The shunt current is now the difference of the currents measured at both ends of the test copy, at the LED pole.
