@@ -37,6 +37,7 @@ test: unit layout
 
 layout:
 	python3 layout/iritia_core.py build/gds/iritia_core.gds
+	python3 layout/bias.py build/gds/iritia_bias.gds
 
 prbs:
 	python3 tools/prbs_pwl.py > benches/prbs7.inc

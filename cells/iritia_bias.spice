@@ -51,12 +51,4 @@ xinvn bias_off bias_on avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 a
 xpdvbn vbn bias_off avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdvbp vbp bias_on avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ESTIMATED WIRE LOADS
-* Estimates until the block is drawn, removed when the layout is extracted.
-cwvbn vbn avss 20f
-cwvbp vbp avss 20f
-cwvcn vcn avss 20f
-cwvcp vcp avss 20f
-cwvref vref avss 5f
-cwbiason bias_on avss 5f
 .ends iritia_bias

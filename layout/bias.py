@@ -1,0 +1,91 @@
+import os
+import sys
+
+import gdstk
+
+from layout import kit
+from layout.stacks import Chain, draw, row
+
+SCHEMATIC = os.path.join(kit.ROOT, "cells", "iritia_bias.spice")
+PORTS = ("iref", "vbn", "vbp", "vcn", "vcp", "ibs", "bias_on")
+SEGMENT = 28.0            # target length of a resistor segment
+
+
+def chain(size, start, end):
+    """A resistor in segments of equal length near SEGMENT, each a whole number of 10 nm."""
+    length = size["l"]
+    count = max(1, round(length / SEGMENT))
+    while abs(length / count * 100 - round(length / count * 100)) > 1e-6:
+        count += 1
+    return Chain(size["w"], round(length / count, 2), count, start, end)
+
+
+def finger(size):
+    return size["w"] / size.get("nf", 1), size["l"]
+
+
+def bias_cell():
+    cell = gdstk.Cell("iritia_bias")
+    sizes = kit.schematic_sizes(SCHEMATIC)
+
+    def single(name, drain, gate, source, body, kind="n"):
+        return row(kind, *finger(sizes[name]), [drain, source], [gate], body)
+
+    def pair(left, right, left_drain, right_drain, gate, source, kind="n"):
+        """Two single-finger devices on a shared source, or one above the other where the sizes differ."""
+        if finger(sizes[left]) != finger(sizes[right]):
+            return [single(left, left_drain, gate, source, source, kind), single(right, right_drain, gate, source, source, kind)]
+        return [row(kind, *finger(sizes[left]), [left_drain, source, right_drain], [gate, gate], source)]
+
+    def folded(name, drain, gate, source, body, kind):
+        count = int(sizes[name]["nf"])
+        strips = [drain if k % 2 == 0 else source for k in range(count + 1)]
+        return row(kind, *finger(sizes[name]), strips, [gate] * count, body)
+
+    # NMOS MIRROR
+    # The tail-unit reference beside its vbp copy on one source, the vcp and servo
+    # legs in the rows either side, each at the schematic's finger width.
+    mirror = [
+        single("xncp", "vcp", "vbn", "avss", "avss"),
+        *pair("xnref", "xnbp", "nref", "nbp", "vbn", "avss"),
+        single("xnbs", "nbs", "vbn", "avss", "avss"),
+    ]
+    cascodes = [
+        single("xnrefc", "iref", "vref", "nref", "avss"),
+        single("xnbpc", "vbp", "vref", "nbp", "avss"),
+        single("xnbsc", "ibs", "vref", "nbs", "avss"),
+    ]
+
+    # PMOS
+    # vbp's diode beside its vcn copy on one source, then the cascode and the vcp diode
+    pmos = [
+        single("xpdvbp", "vbp", "bias_on", "avdd", "avdd", "p"),
+        single("xinvp", "bias_off", "bias_on", "avdd", "avdd", "p"),
+        *pair("xpbp", "xpcn", "pbp", "vcn", "vbp", "avdd", "p"),
+        folded("xpbpc", "vbp", "vcp", "pbp", "avdd", "p"),
+        folded("xpcp", "vcp", "vcp", "pcp", "avdd", "p"),
+    ]
+
+    # SWITCHES AND VCN
+    switches = [
+        single("xinvn", "bias_off", "bias_on", "avss", "avss"),
+        single("xpdvbn", "vbn", "bias_off", "avss", "avss"),
+        single("xswref", "vrefb", "bias_on", "avss", "avss"),
+        single("xncn", "vcn", "vcn", "avss", "avss"),
+    ]
+
+    # RESISTORS
+    divider = [chain(sizes["xrbot"], "vrefb", "vref"), chain(sizes["xrtop"], "vref", "avdd")]
+    supply = [chain(sizes["xrcp"], "avdd", "pcp")]
+    switches.append(chain(sizes["xrfilt"], "iref", "vbn"))
+
+    drawn = {"xncp", "xnref", "xnbp", "xnbs", "xnrefc", "xnbpc", "xnbsc", "xpdvbp", "xinvp", "xpbp", "xpcn",
+             "xpbpc", "xpcp", "xinvn", "xpdvbn", "xswref", "xncn", "xrfilt", "xrbot", "xrtop", "xrcp"}
+    assert drawn == set(sizes), sorted(set(sizes) ^ drawn)
+
+    outline = draw(cell, [divider, switches, mirror + cascodes, supply + pmos], PORTS)
+    return cell, outline
+
+
+if __name__ == "__main__":
+    kit.write(bias_cell()[0], sys.argv[1])
