@@ -42,9 +42,10 @@ layout:
 prbs:
 	python3 tools/prbs_pwl.py > benches/prbs7.inc
 
+DRAWN := core bias
 plots:
 	python3 tools/plots.py build/signoff/iritia/spec doc/plots
-	$$PYTHON_EXE layout/plot_core.py build/gds/iritia_core.gds doc/plots/core_layout.png
+	for block in $(DRAWN); do $$PYTHON_EXE layout/plot_layout.py build/gds/iritia_$$block.gds doc/plots/$${block}_layout.png || exit 1; done
 
 # The crossing configuration's rows, one run, as doc/crossings.md.
 crossings: layout
