@@ -38,11 +38,12 @@ test: unit layout
 layout:
 	python3 layout/iritia_core.py build/gds/iritia_core.gds
 	python3 layout/bias.py build/gds/iritia_bias.gds
+	python3 layout/servo.py build/gds/iritia_servo.gds
 
 prbs:
 	python3 tools/prbs_pwl.py > benches/prbs7.inc
 
-DRAWN := core bias
+DRAWN := core bias servo
 plots:
 	python3 tools/plots.py build/signoff/iritia/spec doc/plots
 	for block in $(DRAWN); do $$PYTHON_EXE layout/plot_layout.py build/gds/iritia_$$block.gds doc/plots/$${block}_layout.png || exit 1; done

@@ -46,9 +46,10 @@ xmtail tail vbn avss avss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.
 * FOLDING RESISTORS
 * Resistor loads instead of PMOS sources, because a PMOS at 1 V threshold has no
 * headroom for strong inversion here. A mismatch dR/R refers to the input as
-* 1.5 x dR/R x ID/gm, so each is 2000 um2 (0.05% sigma, 0.04 mV at the input).
-xrtopn avdd foldn avss sky130_fd_pr__res_high_po w=1.1 l=1802
-xrtopp avdd foldp avss sky130_fd_pr__res_high_po w=1.1 l=1802
+* 1.5 x dR/R x ID/gm, so each is at least 2000 um2 (0.05% sigma, 0.04 mV at the
+* input). The kit draws this resistor at 1.41 um, so 3260 um2, 0.03 mV.
+xrtopn avdd foldn avss sky130_fd_pr__res_high_po w=1.41 l=2310
+xrtopp avdd foldp avss sky130_fd_pr__res_high_po w=1.41 l=2310
 
 * CASCODES
 * A cascode threshold shift moves its folding node and so the resistor current,
@@ -144,18 +145,4 @@ xinvbiasn bias_off bias_on avss avss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.1
 * output to avss, so stage1 is held low in power-down.
 xpdstage1 stage1 bias_off avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ESTIMATED WIRE LOADS
-* Estimates until the block is drawn, then removed. The MIM bottom plates are
-* taken as 2% of each capacitor. Those of xcref, xcgatep and xcgaten sit on avss.
-cwsump sump avss 5f
-cwsumn sumn avss 5f
-cwfoldn foldn avss 10f
-cwfoldp foldp avss 10f
-cwstage1 stage1 avss 10f
-cwout out avss 20f
-cwgatep gatep avss 10f
-cwsnkp snkp avss 10f
-cwsnkn snkn avss 10f
-cbpcint out avss 400f
-cbpccomp out avss 200f
 .ends iritia_servo

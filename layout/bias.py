@@ -4,24 +4,11 @@ import sys
 import gdstk
 
 from layout import kit
-from layout.stacks import Chain, draw, row
+from layout.stacks import chain, draw, finger, row
 
 SCHEMATIC = os.path.join(kit.ROOT, "cells", "iritia_bias.spice")
 PORTS = ("iref", "vbn", "vbp", "vcn", "vcp", "ibs", "bias_on")
 SEGMENT = 28.0            # target length of a resistor segment
-
-
-def chain(size, start, end):
-    """A resistor in segments of equal length near SEGMENT, each a whole number of 10 nm."""
-    length = size["l"]
-    count = max(1, round(length / SEGMENT))
-    while abs(length / count * 100 - round(length / count * 100)) > 1e-6:
-        count += 1
-    return Chain(size["w"], round(length / count, 2), count, start, end)
-
-
-def finger(size):
-    return size["w"] / size.get("nf", 1), size["l"]
 
 
 def bias_cell():
@@ -75,9 +62,9 @@ def bias_cell():
     ]
 
     # RESISTORS
-    divider = [chain(sizes["xrbot"], "vrefb", "vref"), chain(sizes["xrtop"], "vref", "avdd")]
-    supply = [chain(sizes["xrcp"], "avdd", "pcp")]
-    switches.append(chain(sizes["xrfilt"], "iref", "vbn"))
+    divider = [chain(sizes["xrbot"], "vrefb", "vref", SEGMENT), chain(sizes["xrtop"], "vref", "avdd", SEGMENT)]
+    supply = [chain(sizes["xrcp"], "avdd", "pcp", SEGMENT)]
+    switches.append(chain(sizes["xrfilt"], "iref", "vbn", SEGMENT))
 
     drawn = {"xncp", "xnref", "xnbp", "xnbs", "xnrefc", "xnbpc", "xnbsc", "xpdvbp", "xinvp", "xpbp", "xpcn",
              "xpbpc", "xpcp", "xinvn", "xpdvbn", "xswref", "xncn", "xrfilt", "xrbot", "xrtop", "xrcp"}

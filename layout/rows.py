@@ -55,18 +55,23 @@ class FingerRow:
 
     strips gives the net of each source/drain strip from left to right and gates the
     net of each finger. A gate on the body net ties to the ring and a gate on a
-    neighbouring strip's net ties to that strip. Body strips tie to the ring when no
+    neighbouring strip's net ties to that strip, unless ties is false, when it goes
+    to its track like any other. Body strips tie to the ring when no
     gate contact sits below them. bands lists from the top the nets sharing each met2
     band over the diffusion; top and bottom list gate nets by met2 track, nearest first."""
 
-    def __init__(self, kind, w, l, strips, gates, body, bands, top=(), bottom=(), top_contacts=False):
+    def __init__(self, kind, w, l, strips, gates, body, bands, top=(), bottom=(), top_contacts=False, ties=True):
         assert len(strips) == len(gates) + 1
         params = dict(w=w, l=l, nf=len(gates))
         if l >= 0.26 or top_contacts:
             params.update(topc=1, botc=0)
-        self.device = kit.nfet(**params) if kind == "n" else kit.pfet(**params)
+        if kind == "plvt":
+            self.device = kit.device("sky130_fd_pr__pfet_01v8_lvt", **params)
+        else:
+            self.device = kit.nfet(**params) if kind == "n" else kit.pfet(**params)
         self.strips, self.gates, self.body = list(strips), list(gates), body
         self.bands, self.top, self.bottom = [list(band) for band in bands], list(top), list(bottom)
+        self.ties = ties
 
         (x0, y0), (x1, y1) = self.device.bounding_box()
         self.box = (x0, y0, x1, y1)
@@ -141,7 +146,7 @@ class FingerRow:
                 else:
                     kit.rect(cell, "met1", x + px0, y + self.ring_bottom, x + px1, y + py1)
                 continue
-            neighbours = [k for k in (finger, finger + 1) if self.strips[k] == net]
+            neighbours = [k for k in (finger, finger + 1) if self.strips[k] == net] if self.ties else []
             if neighbours:
                 # dummy or diode: gate joined to the strip beside it
                 sx0, sy0, sx1, sy1 = self.strip_boxes[neighbours[0]]
@@ -195,7 +200,7 @@ class ResistorChain:
         self.count = count
         (x0, y0), (x1, y1) = self.device.bounding_box()
         self.box = (x0, y0, x1, y1)
-        metal = [b for b in kit.shapes(self.device, kit.MET1) if b[2] - b[0] < 0.5 and b[3] - b[1] > 0.5
+        metal = [b for b in kit.shapes(self.device, kit.MET1) if b[2] - b[0] < w + 0.2 and b[3] - b[1] > 0.5
                  and b[0] > x0 + 0.5 and b[2] < x1 - 0.5]
         self.heads_top = sorted((b for b in metal if b[1] > 0), key=lambda b: b[0])
         self.heads_bottom = sorted((b for b in metal if b[3] < 0), key=lambda b: b[0])
