@@ -95,9 +95,15 @@ The core is 233.0 by 134.5 um (31,338 um2, `signoff run signoff/core.toml` in th
 
 The bias cell is drawn by `layout/bias.py` from the sizes in its schematic, so a size changed there is drawn on the next `make layout`. Its rows stand in stacks (`layout/stacks.py`): each net leaves a row on met2 to a met3 column in the channel beside its stack, the columns of one net are joined by a met4 lane above the avdd rail, and each port has its pin on its lane at the left edge. The tail-unit reference and its vbp copy share one source in one row, with the vcp and servo legs in the rows either side, and the vbp diode shares its source with its vcn copy. Every device keeps the schematic's finger width, because the kit's models bin on it: a 12/1 um NMOS drawn as two 6 um fingers carries 17% less current at the same bias (ngspice operating point at tt, 0.5 V gate, 0.4 V drain), which would break its match to the OTA's 12 um tail fingers.
 
-The bias cell is 94.6 by 77.3 um (7,317 um2, `signoff run signoff/bias.toml` of 2026-12-22 at 16:56 UTC on commit 3b8be9a, which ended in SIGNOFF PASS). `signoff/bias.toml` checks it alone: zero DRC errors in KLayout's deck and Magic's rules, an LVS match, and the bias_mirror row, the worst error of one core unit on each of vbn, vbp, vcn and vcp (the last a folding source under a cascode unit) against the 5 uA reference, with the unit drains held at the channel's operating point of each corner. The worst is 1.40% at fast against a 3% row. The servo's 1 uA leg on ibs reads 8% low at tt and 17% low at slow on the schematic too, because its 2.4 um mirror device is narrower than the 12 um reference and the models bin on width.
+The bias cell is 94.6 by 77.3 um (7,317 um2, `signoff run signoff/bias.toml` of 2026-12-22 at 17:42 UTC on commit 54b0d76, which ended in SIGNOFF PASS). `signoff/bias.toml` checks it alone: zero DRC errors in KLayout's deck and Magic's rules, an LVS match, and the bias_mirror row, the worst error of one core unit on each of vbn, vbp, vcn and vcp (the last a folding source under a cascode unit) against the 5 uA reference, with the unit drains held at the channel's operating point of each corner. The worst is 1.40% at fast against a 3% row. The servo's 1 uA leg on ibs reads 8% low at tt and 17% low at slow on the schematic too, because its 2.4 um mirror device is narrower than the 12 um reference and the models bin on width.
 
 ![Bias layout](doc/plots/bias_layout.png)
+
+The servo is drawn by `layout/servo.py` in the same way, from its schematic's sizes. The input pair's 24 drain pairs of 10/10 um fingers stand in four rows of six, patterned ABBAAB, BAABBA, BAABBA, ABBAAB, so that both devices share one centroid across and along the rows, with a dummy at each end of every row. The dummies' gates reach the tail on a track of their own, because a gate joined to the tail strip beside it would come within 0.05 um of the next 10 um gate contact. The degenerated mirror and the cascodes are drawn as twins, the two devices of each side by side in equal rings. Each mirror device is one 4/16 um finger over its own degeneration resistor, so the two share no strip and cannot be interdigitated. The N sink's replica stands between the two sinks it copies. The MIMs are arrays of equal units no larger than 30 um, the largest that the kit's generator draws: four by four units of 25 um for each 20 pF capacitor and three by three of 23.5 um for the 10 pF one. Their top-plate vias cover a fifth of each unit, as in the core; at full coverage Magic added 905 fF across a 20 pF array, against 225 fF at a fifth (extractions of one array alone). The folding resistors are 1.41 by 2310 um, because the kit draws high-resistance poly in five widths only (0.35, 0.69, 1.41, 2.85 and 5.73 um); the 1.1 by 1802 um of the first cut has the same resistance within 0.03% (ngspice operating point at tt) and a smaller area.
+
+The servo is 635.7 by 264.4 um (168,040 um2, `signoff run signoff/servo.toml` of 2026-12-22 at 17:43 UTC on commit 54b0d76, which ended in SIGNOFF PASS), most of it the five MIMs. `signoff/servo.toml` checks it alone: zero DRC errors in KLayout's deck and Magic's rules, an LVS match, and the servo_offset row, the servo's input offset with the channel stood in for by its transimpedance, worst of 30 mismatch samples at tt: 0.311 mV against a 0.5 mV row. Without mismatch it is 0.042 mV at tt, 0.002 mV at slow and 0.080 mV at fast (`signoff sim` of the same bench at each corner).
+
+![Servo layout](doc/plots/servo_layout.png)
 
 ## Power-down and wake-up
 
@@ -177,7 +183,7 @@ The trim searches a test copy of `iritia_tnet` (`benches/trim.inc`). It takes th
 Two commands do everything on a fresh machine:
 
 - `make signoff` runs every bench at every corner and prints the specification table.
-- `make test` compiles the Verilog-A model, runs the Python tests (pytest), draws the core and the bias cell, then runs `signoff run` on each configuration in `signoff/`: `iritia.toml` (every row of the specification and the project's rows, with the extracted core and bias cell, the model, the sequencer's benches and its flow), `crossings.toml` (the crossings and mid-step cases), `core.toml` (the drawn core alone, kind analog) and `bias.toml` (the drawn bias cell alone, kind analog).
+- `make test` compiles the Verilog-A model, runs the Python tests (pytest), draws the core, the bias cell and the servo, then runs `signoff run` on each configuration in `signoff/`: `iritia.toml` (every row of the specification and the project's rows, with the extracted core, bias cell and servo, the model, the sequencer's benches and its flow), `crossings.toml` (the crossings and mid-step cases), `core.toml`, `bias.toml` and `servo.toml` (each drawn block alone, kind analog).
 
 `.ci/run` installs what these need (Python packages into `.pydeps` inside the clone; ngspice, Magic, netgen and KLayout from Debian where missing) and calls `make test`. The last two CI runs on clean clones (2026-12-22, 06:24 UTC, commit 85eee65, and 07:05 UTC, commit 431e248, which changed only documents) took 31 min 53 s and 40 min 0 s of wall time on 8 cores and ended in SIGNOFF PASS for all three configurations, with the same figures. That is over the 30 minute aim (listed in `signoff/pending`): the sequencer's gate-level netlist is in every bench, as finding P3 of the design review requires, and makes each run three to five times slower.
 
@@ -189,7 +195,7 @@ Other targets:
 |---|---|
 | `make gmid` | gm/ID tables of nfet_01v8 and pfet_01v8 from ngspice sweeps at the three corners (build/gmid/gmid.csv); `python3 tools/gmid.py --lookup nfet tt 0.5 20` reads one point |
 | `make sim BENCH=eye CORNER=tt` | one bench at one corner |
-| `make layout` | build/gds/iritia_core.gds and build/gds/iritia_bias.gds |
+| `make layout` | build/gds/iritia_core.gds, build/gds/iritia_bias.gds and build/gds/iritia_servo.gds |
 | `make crossings` | one run of `signoff/crossings.toml`, recorded in doc/crossings.md |
 | `make headroom` | the saturation margins of doc/headroom.md |
 | `make prbs` | regenerates benches/prbs7.inc |
@@ -219,6 +225,7 @@ Each bench is a plain ngspice deck in `benches/` around the fixture `benches/fix
 | headroom | headroom_min_mv and every device's margin, schematic only (`make headroom`) |
 | core_gain | the OTA's open-loop differential gain inside the core at 1 kHz (`signoff/core.toml`) |
 | bias_mirror | mirror_error_max_pct and the error of each unit on vbn, vbp, vcn, vcp and ibs, the bias cell alone (`signoff/bias.toml`) |
+| servo_offset | offset_mv, the servo's input offset, and the P and N sink currents, the servo alone (`signoff/servo.toml`) |
 | wake | wake_us, the worst of three wake-ups from pd falling (or rst_n rising) until ready is high and the output within 1 mV of its settled value; ready_early, the wake-ups where ready came first; idd_pd_ua, the avdd current in power-down with the reference on its own supply |
 | model | bw_error_pct at the 3 MHz LED pole and the model's figures against the transistors (command bench) |
 | logic | failures and reset_unknowns of the sequencer's benches (command bench, no corners) |
@@ -233,6 +240,7 @@ Eye, bandwidth, peaking, noise, settling and loop margins are measured from the 
 | servo sense inputs swapped | tests/faults/servo_sense_swapped.patch | row offset_nominal (`signoff/iritia.toml`) |
 | a CT switch gate crossed to the other bit | tests/faults/layout_crossed_ct_gate.patch | LVS of the core (`signoff/core.toml`) |
 | the gate of the bias cell's servo-leg cascode crossed to vbn | tests/faults/layout_crossed_bias_cascode_gate.patch | LVS of the bias cell (`signoff/bias.toml`) |
+| the gates of the servo's N sink replica crossed to gaten | tests/faults/layout_crossed_servo_replica_gate.patch | LVS of the servo (`signoff/servo.toml`) |
 | the bias cell's NMOS reference at twice its width | tests/faults/bias_reference_doubled.patch | row model_bw_own, the model's own bandwidth (`signoff/iritia.toml`) |
 | the sequencer's state and count registers on a synchronous reset | tests/faults/seq_sync_reset.patch | row logic_reset (`signoff/iritia.toml`) |
 
