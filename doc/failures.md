@@ -37,6 +37,7 @@ Each entry is a case where a block or bench did not work, with its cause and the
 
 - **Servo loop crossing 11% low after the hold and fast-acquire switches were added.** The transmission gates at the summing nodes (1/0.15 um NMOS, 2/0.15 um PMOS) sit near 0.95 V, where neither device conducts well when cold: 1.3 MOhm at ss, -40 C, 1.7 V, in series with the 2.4 MOhm input resistors. With a 4/0.35 um low-threshold PMOS each gate stays under 15 kOhm from 0.2 to 1.6 V at that corner.
 - **Re-acquisition after power-down of 190 to 340 us in the normal servo mode.** With the ambient changed between 0 and 20 uA while the channel slept, the servo slewed at the rate that the saturated outputs drive through 2.4 MOhm, and the tail near the standing current settled slowly in weak inversion. The fast-acquire mode shorts two of the three input segments, which made the worst case settle within 1 mV 238 us after the bias returned (ss, -40 C, 20 to 0 uA, schematic core, controls driven from sources).
+- **Folding resistors of 1.1 um that the kit cannot draw.** Magic's generator draws high-resistance poly in five widths only (0.35, 0.69, 1.41, 2.85 and 5.73 um). They are 1.41 by 2310 um now, the same resistance within 0.03% at tt and 3260 um2 instead of 2000.
 
 ## Power-down
 
@@ -58,3 +59,4 @@ Each entry is a case where a block or bench did not work, with its cause and the
 - **The lead across RF1 drawn at 4.8 um after it was set to 4.85 um.** A `signoff sim` run took the core's extraction from a drawing made before the change, because `make layout` had not been run since. CI draws the core from the sources and was not affected. `make sim` now draws the core first.
 - **No lead size gives both thin margins room.** At the highest-boost code (RT 3, CT 1) the differential loop has its least phase margin, and the trim chooses the same code at ff, 85 C, 1.7 V with high passives, where the eye is thinnest. On the extracted core with the lead across RF1 at 4.8 um (decks from `signoff sim` with the sequencer's outputs tied to their reset levels, the leads' sizes changed in the extracted netlist, run in ngspice), the phase margin at slow with 20 uA and the eye at that crossing were: CF 4.8 um 44.99 degrees and 50.15%; 5.0 um 45.32 and 49.75%; 5.2 um 45.67 and 49.34%; 5.5 um 46.22 and 48.72%; with CF at 4.8 um and the lead across RF2 at 3.2 um 45.23 and 49.73%, at 3.6 um 45.50 and 49.26%. Each tenth of a degree costs about a tenth of a point of eye, since the extra damping slows the same code that sets the eye. The leads stay at 4.85 and 2.8 um, which gave 45.06 degrees at slow (45.10 at tt) and 50.05% in the CI run of 2026-12-22 at 06:24 UTC. More margin on both would need a change to that code's boost, not to the leads; that was not tried.
 - **Operating-point raw file rejected for a repeated name.** ngspice writes the first vector of a plot without a scale twice. The reader now accepts exactly that copy and still rejects any other repeat.
+- **Offset samples stuck with the servo off, 0.28 to 0.48 V at 20 uA ambient, after the bias cell was drawn.** With only the bias extracted, the offset bench's operating point failed gmin and source stepping in 3 of 30 samples at tt (2 of 30 with seed 2), ngspice fell back to a transient operating point, and the channel settled with the P sink's gate near 0.2 V and inp near vpd. The schematic bias gave no such sample in 60 (the default seed and seed 2). The extracted netlist changes every sample's draws and the solver's path; with the servo drawn as well, none of the 60 samples at tt fell back. `.option rshunt=1e12` let the one sample that was tried converge in true gmin stepping. The benches are not guarded against the fallback yet.
