@@ -42,13 +42,16 @@ test: unit layout
 
 layout:
 	python3 layout/iritia_core.py build/gds/iritia_core.gds
+	python3 layout/bias.py build/gds/iritia_bias.gds
+	python3 layout/servo.py build/gds/iritia_servo.gds
 
 prbs:
 	python3 tools/prbs_pwl.py > benches/prbs7.inc
 
+DRAWN := core bias servo
 plots:
 	python3 tools/plots.py build/signoff/iritia/spec doc/plots
-	$$PYTHON_EXE layout/plot_core.py build/gds/iritia_core.gds doc/plots/core_layout.png
+	for block in $(DRAWN); do $$PYTHON_EXE layout/plot_layout.py build/gds/iritia_$$block.gds doc/plots/$${block}_layout.png || exit 1; done
 
 # The crossing configuration's rows, one run, as doc/crossings.md.
 crossings: layout
