@@ -31,10 +31,11 @@ xholdnn rinn3 hold_n sumn avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 xholdnp rinn3 hold sumn avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * INTEGRATING CAPACITORS
-* 20 pF with 2.4 MOhm puts the loop crossing near 2 kHz without ambient
-xcint sumn out sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-* 20 pF matches the integrating side, so the output common mode cancels
-xcref sump avss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* 28 pF with 2.4 MOhm puts the loop crossing near 2 kHz without ambient and
+* under 7 kHz at 20 uA, where the sinks' transconductance is highest
+xcint sumn out sky130_fd_pr__cap_mim_m3_1 w=118.5 l=118.5
+* 28 pF matches the integrating side, so the output common mode cancels
+xcref sump avss sky130_fd_pr__cap_mim_m3_1 w=118.5 l=118.5
 
 * INPUT PAIR
 * 2400 um2 each for 0.1 mV sigma of the pair, weak inversion at 0.5 uA
@@ -105,7 +106,7 @@ xmbiasr nref ibs avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.
 * impedance and the same supply path. Its gate sits at the standing-current level
 * of a replica of the sink, through the same filter as the P sink's gate.
 xmnref nref nref nrefs avss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=14.5 as=14.5 pd=112 ps=112
-xrnref nrefs nrefr avss sky130_fd_pr__res_high_po w=1.41 l=116
+xrnref nrefs nrefr avss sky130_fd_pr__res_high_po w=1.41 l=47
 * replica of the sinks' source switches
 xswnref nrefr bias_on avss avss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.45 ps=22.9
 * gate filter held with the P sink's
@@ -114,7 +115,7 @@ xholdrp nref hold nrefh avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1
 xrgaten nrefh gaten avss sky130_fd_pr__res_high_po w=0.35 l=270
 xcgaten gaten avss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xmsnkn snkn gaten snkns avss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=14.5 as=14.5 pd=112 ps=112
-xrsnkn snkns snknr avss sky130_fd_pr__res_high_po w=1.41 l=116
+xrsnkn snkns snknr avss sky130_fd_pr__res_high_po w=1.41 l=47
 xswsnkn snknr bias_on avss avss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.45 ps=22.9
 
 * P SINK
@@ -124,10 +125,11 @@ xholdgp out hold outh avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.1
 * 270 kOhm and 20 pF filter the integrator noise above 30 kHz
 xrgatep outh gatep avss sky130_fd_pr__res_high_po w=0.35 l=270
 xcgatep gatep avss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-* weak inversion up to 21 uA keeps 0.2 V of drain headroom at slow
+* moderate inversion at 50 uA keeps 0.2 V of drain headroom at slow
 xmsnkp snkp gatep snkps avss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=14.5 as=14.5 pd=112 ps=112
-* 27 kOhm for 0.78 pA/rtHz, 0.62 V at 21 uA at slow
-xrsnkp snkps snkpr avss sky130_fd_pr__res_high_po w=1.41 l=116
+* 11 kOhm, 0.62 V at 50 uA at slow. With more the gate runs into avdd at slow
+* and the source into the input common mode at fast, and the servo lets go.
+xrsnkp snkps snkpr avss sky130_fd_pr__res_high_po w=1.41 l=47
 * opens the sink in power-down, so the ambient current stays in the photodiode
 xswsnkp snkpr bias_on avss avss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.45 ps=22.9
 
@@ -156,6 +158,6 @@ cwout out avss 20f
 cwgatep gatep avss 10f
 cwsnkp snkp avss 10f
 cwsnkn snkn avss 10f
-cbpcint out avss 400f
+cbpcint out avss 560f
 cbpccomp out avss 200f
 .ends iritia_servo

@@ -71,15 +71,15 @@ module iritia_rx(avdd, avss, vpd, inp, inn, outp, outn, rt0, rt1, ct0, ct1, bias
 
     // SERVO
     parameter real rin = 2.4e6 from (0:inf);           // integrator input resistor
-    parameter real cint = 20e-12 from (0:inf);         // integrating capacitor
-    parameter real cref = 20e-12 from (0:inf);         // reference input's capacitance, gates included
+    parameter real cint = 28e-12 from (0:inf);         // integrating capacitor
+    parameter real cref = 28e-12 from (0:inf);         // reference input's capacitance, gates included
     parameter real kfast = 3 from [1:inf);             // input conductance ratio in fast acquire
     parameter real tau_gate = 5.4e-6 from (0:inf);     // sink-gate filter
     // sink law: ispec ln^2(1 + exp((vg - vs - vth) / (2 n Ut)))
     parameter real ispec_snk = 1e-6 from (0:inf);
     parameter real vth_snk = 0.45;
     parameter real n_snk = 1.4 from (0:inf);
-    parameter real rsnk = 27e3 from (0:inf);           // sink degeneration
+    parameter real rsnk = 11e3 from (0:inf);           // sink degeneration
     parameter real vgaten = 0.6 from [0:inf);          // N sink gate, from its replica
     parameter real csnk = 0.1e-12 from [0:inf);        // sink drain capacitance on each input
     parameter real csrv = 0.02e-12 from [0:inf);       // servo input load on each output

@@ -241,7 +241,7 @@ The datasheet (doc/datasheet.md) lists what changed from the 0.35 um single-ende
 ## Departures from the specification's architecture
 
 - The servo's transconductor is its 2.4 MOhm input resistors into an active-RC integrator, not a subthreshold transconductor. They isolate the outputs and make the integrator linear over the whole swing, so start-up slews in well under 1 ms.
-- The servo steers the P sink only. The N sink is alike to it (100/1 um with 27 kOhm) and its gate sits at the standing current of a replica through the same 270 kOhm and 20 pF filter. The servo's NMOS output stage rests on avss, so neither gate carries supply ripple, and steering the N sink as well would need a second output of the opposite sign for no gain in rejection. Offset of either sign is nulled by the P sink moving about its 1 uA standing current.
+- The servo steers the P sink only. The N sink is alike to it (100/1 um with 11 kOhm) and its gate sits at the standing current of a replica through the same 270 kOhm and 20 pF filter. The servo's NMOS output stage rests on avss, so neither gate carries supply ripple, and steering the N sink as well would need a second output of the opposite sign for no gain in rejection. Offset of either sign is nulled by the P sink moving about its 1 uA standing current.
 - The lead capacitance is split: 0.05 pF across RF1, 0.025 pF across RF2, and a lead across RF2 that two series PMOS switches connect at CT code 0 only. A single CF across the whole T-network meets the boosted feedback impedance and closed the eye at the hot corners.
 - `iritia_tnet` has an avdd port for the code-0 lead's switches, and `iritia_rx` a vpd pin.
 - The vcn reference has no cascode, because three devices in series do not fit 1.7 V at the hot corners.

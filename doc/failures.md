@@ -37,6 +37,7 @@ Each entry is a case where a block or bench did not work, with its cause and the
 
 - **Servo loop crossing 11% low after the hold and fast-acquire switches were added.** The transmission gates at the summing nodes (1/0.15 um NMOS, 2/0.15 um PMOS) sit near 0.95 V, where neither device conducts well when cold: 1.3 MOhm at ss, -40 C, 1.7 V, in series with the 2.4 MOhm input resistors. With a 4/0.35 um low-threshold PMOS each gate stays under 15 kOhm from 0.2 to 1.6 V at that corner.
 - **Re-acquisition after power-down of 190 to 340 us in the normal servo mode.** With the ambient changed between 0 and 20 uA while the channel slept, the servo slewed at the rate that the saturated outputs drive through 2.4 MOhm, and the tail near the standing current settled slowly in weak inversion. The fast-acquire mode shorts two of the three input segments, which made the worst case settle within 1 mV 238 us after the bias returned (ss, -40 C, 20 to 0 uA, schematic core, controls driven from sources).
+- **Transimpedance 5.5 dB high at 50 uA of ambient at slow and 3.8 dB low at fast, with 27 kOhm sink degeneration.** The P sink's range was set by its degeneration. At slow (ss, -40 C, 1.7 V, high passives) the servo's output reached avdd at 35 uA, with xmoutsrc 129 mV into triode, and the sink carried 29.5 uA with 0.88 V across its 29.7 kOhm. The rest of the ambient flowed through RF, and at 50 uA inp reached 1.70 V with the OTA's xinp and xcasp1 in triode. At fast (ff, 85 C, 1.9 V, low passives) the source rose into the 1.03 V input common mode instead: the sink kept 71 mV of drain headroom at 35 uA and was 59 mV into triode at 50 uA. At 20 uA every one of these devices kept 184 mV or more, so the 0 to 20 uA row never showed it. Tried first: 11 kOhm (47 um) in the P sink, the N sink and the N sink's replica, which keeps the sink 215 mV and xmoutsrc 144 mV above saturation at 50 uA at slow. It doubled the sinks' transconductance at 20 uA, and the servo crossed at 9.67 kHz at fast (limit 8 kHz) with 68.7 degrees. The fix adds integrating and reference capacitors of 28 pF instead of 20 pF: crossings of 1.71 to 6.99 kHz and 75 degrees or more over the corners. The spread from 0 to 50 uA fell from 0.19, 5.50 and 3.80 dB to 0.017, 0.033 and 0.014 dB at tt, slow and fast. With 35 and 50 uA the eye had been 53.8 to 78.0% with 126 bit errors at tt, at slow with 35 uA and at fast with 50 uA, and at slow with 50 uA the output followed the inverted data. It is now 64.6 to 77.0% with no bit error. The cost is noise: the sinks now lead it at slow, and the noise at 20 uA rose from 11.1, 10.1 and 13.5 nA to 12.5, 11.2 and 14.0 nA. All figures are from `signoff sim` of the ambient, eye, loops and noise benches on the schematic at tt, slow and fast, and from operating points of the ambient bench's decks at 20, 35 and 50 uA.
 
 ## Power-down
 
