@@ -189,9 +189,9 @@ of that. Figures in the last column name the run that gave them.
      - serious
      - Equal steps over the table; the lowest boost raised to 2.17 with the leads lifting the bandwidth; the mid-step
        cases kept as corners of the crossing configuration.
-     - ``signoff/crossings.toml``: corners tt at 2.5 and 5 C, slow at 62.5 and
-       65 C, fast at 25 and 27.5 C, where the trim printout puts the zero 1.8 to
-       2.7% off on either side of a code change.
+     - ``signoff/crossings.toml``: corners tt at 5 and 7.5 C, slow at 35 and
+       37.5 C, fast at 25 and 27.5 C, where the trim printout puts the zero 1.8 to
+       2.6% off on either side of a code change.
    * - P2
      - A held servo state need not fit on waking.
      - serious
@@ -209,5 +209,8 @@ of that. Figures in the last column name the run that gave them.
      - Every flip-flop of ``iritia_seq`` has an asynchronous set or reset, and the
        reset state runs the channel. Every bench that starts from an operating
        point holds ``rst_n`` low through 1 kOhm in ``benches/fixture.inc``.
-     - The reset test in Icarus (row logic_reset), and every row at every corner
-       with the sequencer's gate-level netlist on transistors in the channel.
+     - The reset test in Icarus (row logic_reset); the ac bench (rows trim_zero,
+       bw and peaking) at every corner of ``signoff/iritia.toml`` and
+       ``signoff/crossings.toml``, and the psrr, startup and wake benches, with the
+       sequencer's gate-level netlist on transistors in the channel. The other
+       benches tie its outputs to the reset levels, with the reason beside each.

@@ -13,6 +13,16 @@ SEGMENT = 45.0            # target length of a resistor segment
 FOLD_SEGMENT = 100.0      # the folding resistors in long segments, for fewer end contacts
 PAIR_ROWS = ("ABBAAB", "BAABBA", "BAABBA", "ABBAAB")
 
+# LANES
+# The sinks' nets carry current into the channel's inputs, so their lanes lie
+# farthest from the amplifier's, which follow avdd, and a free lane parts every
+# group. Side by side in alphabetical order, stage1 beside snkps added 32 fF and
+# took the slow corner's supply rejection from 2.3 to 3.9 nA per mV.
+LANES = ("ibs", "rep", "vcp", "foldn", "foldp", "mirror", "mirsd", "mirso", "stage1", "zero", "out", "outh", None,
+         None, "bias_on", "hold", "fast", None, "outp", "rinp1", "rinp2", "rinp3", "sump", None, "outn", "rinn1",
+         "rinn2", "rinn3", "sumn", None, None, "nrefh", "nref", "nrefs", "nrefr", None, "gaten", None, "snkn", "snkns",
+         "snknr", None, "gatep", None, "snkp", "snkps", "snkpr")
+
 
 def pair_rows(sizes):
     """Both input devices in drain pairs over four rows, common-centroid across the
@@ -68,7 +78,6 @@ def servo_cell():
         mos("xinvholdn", "hold_n", "hold", "avss", "avss"),
         mos("xinvfastn", "fast_n", "fast", "avss", "avss"),
         mos("xinvbiasn", "bias_off", "bias_on", "avss", "avss"),
-        mos("xpdstage1", "stage1", "bias_off", "avss", "avss"),
         mos("xinvholdp", "hold_n", "hold", "avdd", "avdd"),
         mos("xinvfastp", "fast_n", "fast", "avdd", "avdd"),
         mos("xinvbiasp", "bias_off", "bias_on", "avdd", "avdd"),
@@ -81,9 +90,12 @@ def servo_cell():
     ]
 
     # AMPLIFIER
-    # The pair over its tail, the degenerated mirror as a twin, then the cascodes as a
-    # twin beside their replica, and the PMOS bias legs from ibs
+    # stage1's power-down switch, the pair over its tail, the degenerated mirror as a
+    # twin, then the cascodes as a twin beside their replica, and the PMOS bias legs
+    # from ibs. The switch stands here and not with the others, so that no stage1
+    # column runs beside the sinks.
     amplifier = [
+        mos("xpdstage1", "stage1", "bias_off", "avss", "avss"),
         mos("xmnbias", "vbn", "vbn", "avss", "avss"),
         mos("xmrepsink", "vcp", "vbn", "avss", "avss"),
         mos("xmtail", "tail", "vbn", "avss", "avss"),
@@ -136,7 +148,7 @@ def servo_cell():
 
     stacks = [integrator, inputs_p, inputs_n, sinks + switches, amplifier + compensation, loads, folding, degeneration,
               filters]
-    outline = draw(cell, stacks, PORTS)
+    outline = draw(cell, stacks, PORTS, lanes=LANES)
     return cell, outline
 
 

@@ -227,7 +227,7 @@ def chain(size, start, end, segment):
 
 
 # STACKS
-def draw(cell, stacks, ports, gap=ROW_GAP):
+def draw(cell, stacks, ports, gap=ROW_GAP, lanes=None):
     """Stacks of rows side by side between an avss rail and an avdd rail.
 
     Each stack is a list of items, bottom first. Every net leaves an item on met2
@@ -235,7 +235,9 @@ def draw(cell, stacks, ports, gap=ROW_GAP):
     each neighbouring stack, so that the reaches of two stacks never meet. Columns
     of one net are joined by a met4 lane above the avdd rail, and every port gets a
     lane with its pin at the left edge. Rings reach a met1 strap on their stack's
-    left and along it the rail of their body. Returns the block's outline.
+    left and along it the rail of their body. Lanes run in alphabetical order
+    unless lanes gives an order, in which None leaves a lane free; nets that it
+    does not name follow after a free lane. Returns the block's outline.
     """
     count = len(stacks)
 
@@ -346,7 +348,12 @@ def draw(cell, stacks, ports, gap=ROW_GAP):
     # COLUMNS AND LANES
     joined = sorted({net for (_, net), _ in spans.items() if net not in SUPPLIES
                      and (net in ports or sum(1 for (_, other) in spans if other == net) > 1)})
-    lane_y = {net: height + 1.0 + k * LANE_PITCH for k, net in enumerate(joined)}
+    if lanes is not None:
+        rest = [net for net in joined if net not in lanes]
+        order = [net for net in lanes if net is None or net in joined] + ([None] + rest if rest else [])
+    else:
+        order = joined
+    lane_y = {net: height + 1.0 + k * LANE_PITCH for k, net in enumerate(order) if net is not None}
     lane_x = {}
     for (x, net), ys in spans.items():
         if net in SUPPLIES:
@@ -364,7 +371,7 @@ def draw(cell, stacks, ports, gap=ROW_GAP):
         kit.rect(cell, "met4", left, y - LANE / 2, max(xs) + LANE / 2, y + LANE / 2)
         if net in ports:
             kit.port(cell, net, "met4", 0.0, y - LANE / 2, 1.0, y + LANE / 2)
-    top = height + (1.0 + (len(joined) - 1) * LANE_PITCH + LANE / 2 if joined else 0.0)
+    top = height + (1.0 + (len(order) - 1) * LANE_PITCH + LANE / 2 if joined else 0.0)
 
     kit.port(cell, "avss", "met2", 0, 0, width, RAIL)
     kit.port(cell, "avdd", "met2", 0, rail_y, width, height)
