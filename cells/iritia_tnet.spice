@@ -5,10 +5,10 @@
 xrf1 in j avss sky130_fd_pr__res_high_po w=1.41 l=90
 xrf2 j out avss sky130_fd_pr__res_high_po w=1.41 l=90
 * LEADS
-* 0.05 pF across RF1 and 0.025 pF across RF2. A lead across the whole network
+* 0.06 pF across RF1 and 0.025 pF across RF2. A lead across the whole network
 * would meet the boosted impedance and put a pole near 20 MHz, which closed the
 * eye at the hot corners.
-xcf in j sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcf in j sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 xcfo j out sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
 
 * CODE 0 LEAD

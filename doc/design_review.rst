@@ -214,3 +214,75 @@ of that. Figures in the last column name the run that gave them.
        ``signoff/crossings.toml``, and the psrr, startup and wake benches, with the
        sequencer's gate-level netlist on transistors in the channel. The other
        benches tie its outputs to the reset levels, with the reason beside each.
+
+Findings on the signed-off channel
+----------------------------------
+
+The rows below were raised against the channel as first signed off, whose two
+thinnest margins were 0.06 degree and 0.05 eye point, and are carried by the
+design as it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - The highest-boost code (RT 3, CT 1) had 45.06 degrees at slow and set
+       the thinnest eye, 50.05% at ff, 85 C, 1.7 V with high passives. Its
+       T-network pole sat just under the loop's crossing, and its peaking held
+       the eye; a larger lead traded one margin for the other.
+     - serious
+     - About 3 kOhm under the RT string, shorted by ct1, lowers CT code 1's
+       boost to 1.9 to 2.1, with C0 and C2 resized so that codes 2 and 3 keep
+       their CT (failure notes, Amplifier core).
+     - ``loops`` bench, rows pm_diff and pm_diff_aim (50 degrees) at every
+       corner and crossing; rows eye_aim (55%), bw_aim (7.5 MHz) and
+       peaking_aim (1.2 dB) in ``signoff/iritia.toml`` and
+       ``signoff/crossings.toml``. The aims not met are in ``signoff/pending``.
+   * - M2
+     - CI took 32 to 40 minutes against its 30 minute aim, most of it in the
+       sequencer's standard cells inside benches where the sequencer never moves.
+     - moderate
+     - Benches that hold the sequencer in reset tie its outputs to the reset
+       levels, each with its reason beside the bench; the ac bench keeps the
+       gate-level netlist at every corner, with psrr, startup and wake.
+     - The CI run's time, per configuration, bench and corner from
+       ``tools/ci_times.py``; row P3 above.
+   * - M3
+     - The bias cell and the servo ran as schematics with estimated wire loads,
+       so the offset samples never saw a drawn servo.
+     - serious
+     - Both are drawn from their schematics' sizes (``layout/bias.py``,
+       ``layout/servo.py``), extracted and matched, and every bench runs them
+       extracted with the core.
+     - ``signoff/bias.toml`` and ``signoff/servo.toml`` (DRC, LVS, rows
+       bias_mirror and servo_offset), a layout fault for each caught by LVS, and
+       every row of ``signoff/iritia.toml`` with the three blocks extracted.
+   * - M4
+     - With the servo drawn, supply rejection at slow read 3.9 nA per mV against
+       2.5: the router had put stage1's lane, which follows avdd, beside the P
+       sink's source.
+     - serious
+     - The servo's met4 lanes are ordered so that the sinks' nets lie farthest
+       from the amplifier's, with free lanes between groups, and stage1's
+       power-down switch stands with the amplifier.
+     - Row psrr at every corner on the extracted servo.
+   * - M5
+     - At 50 uA of ambient the P sink's 27 kOhm degeneration ran it out of range:
+       the transimpedance moved 5.6 dB at slow and eyes at 35 and 50 uA had bit
+       errors.
+     - moderate
+     - 11 kOhm degeneration, with the integrator's capacitors at 28 pF to keep
+       the servo's crossing under 8 kHz.
+     - Stretch row zt_flat50, project row eye_ambient50 (35 and 50 uA) at every
+       corner.
+   * - M6
+     - The headroom record predated the power-down switches.
+     - moderate
+     - ``make headroom`` run again on the present design.
+     - doc/headroom.md; the devices under 100 mV are in ``signoff/pending``.

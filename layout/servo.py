@@ -146,7 +146,7 @@ def servo_cell():
              "xrgatep", "xrgaten", "xcgatep", "xcgaten", "xccomp"}
     assert drawn == set(sizes), sorted(set(sizes) ^ drawn)
 
-    stacks = [integrator, inputs_p, inputs_n, sinks + switches, amplifier + compensation, loads, folding, degeneration,
+    stacks = [inputs_p, inputs_n, integrator, sinks + switches, amplifier + compensation, loads, folding, degeneration,
               filters]
     outline = draw(cell, stacks, PORTS, lanes=LANES)
     return cell, outline
