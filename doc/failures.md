@@ -21,6 +21,7 @@ Each entry is a case where a block or bench did not work, with its cause and the
 
 - **Thin margins at the highest-boost code (RT 3, CT 1), cause.** On the extracted core at slow with 20 uA, the differential loop of that code crossed unity at 11.5 MHz with 45.2 degrees. Split at the crossing, the OTA's gain had -34.5 degrees: its output pole sits near 17 MHz, where the load is the feedback network in parallel with the output resistor (about 18 kOhm a side) and the capacitance is the 200 fF sampling load, about 40 fF of wiring and the devices. The feedback factor had 86 degrees against the 90 of a pure input capacitance: the T-network's pole, at the zero times the boost (8.7 MHz for a boost of 2.7), sits just under the crossing, so the network still adds lag there. By code at slow the margin was 45.1 to 48.7 degrees at CT 1, 48.7 to 51.4 at CT 2, 51.9 to 53.2 at CT 3 and 47.1 at CT 0: the smallest CT with the highest boost puts the network's pole highest. The extracted core lost 4.0 degrees against the schematic, 2.2 of them to the outputs' wiring. The trim sends ff, 85 C, 1.7 V with high passives to the same code, where the eye was held to 50% by that code's peaking (0.92 dB) and not by its bandwidth (10.4 MHz). A lead cannot serve both cases because they sit at the two ends of the input pair's gm, cold and slow against hot and fast (crossings at 11.5 and 8.8 MHz), and its damping slows the hot case. The figures come from single-code decks cut from `signoff sim` runs, with the sequencer's outputs tied to their reset levels, in ngspice alone.
 - **Thin margins at the highest-boost code, attempts.** (1) Less capacitance on the outputs: each 30 fF less a side gave 1.5 degrees and 0.2 points of eye, and turning over the code-0 lead's capacitor, whose bottom plate carries about 12 fF of each output's wiring, 0.7 degree. Too little for a redrawn core, not built. (2) An input pair of 400 um instead of 200 um: its gate capacitance outweighed the higher gm/ID (eye 43.5% on the schematic core). The output resistor at 91 or 128 kOhm traded 1.2 degrees for about 3 eye points either way. (3) About 3 kOhm in series under the RT string, shorted by ct1, so that CT code 1 runs at a boost of 1.9 to 2.1, with C0 taken down and C2 up by the same area so that codes 2 and 3 keep their CT, and code 1's CT 14% smaller so that its zeros stay in the table. With the lead across RF1 grown to 6.5 um as well it gave 50.0 degrees at slow and an eye of 55.4%, but the cold crossing with low passives fell to 6.95 MHz, because the lead also slows the lowest-boost codes of CT 3. Without the larger lead it is the design now: in `signoff sim` runs of 2026-12-22 at 17:40 to 17:47 UTC on the extracted core, pm_diff 46.84 degrees at slow (45.06 before), 48.12 at tt and 49.31 at fast, the eye 58.0% at ff, 85 C, 1.7 V with high passives (50.05%) and 59.7% at ff, 85 C, 1.9 V with high passives (52.3%), and 7.09 MHz at the cold crossing with low passives, as before. The 50 degree aim is not reached: at slow, CT 0 (47.1) and CT 1 (46.8 to 47.3) are now held by the OTA's output pole. A lead across RF1 switched in for codes 0 to 2 would add about 3 degrees at about the same cost in eye points, and was not built. The table's largest step is now 6.0% (CT 2 to CT 1), and its top code sits 2.5% under the pole at ff, 85 C, 1.7 V with high passives. The mid-step cases moved with the table: tt at 5 and 7.5 C, slow at 35 and 37.5 C.
+- **Phase margin of 44.9 degrees at slow once the servo was drawn.** The extracted servo put about 45 fF more on each output: the output lane ran from the pin at the block's left edge across the integrator's capacitors, beside the servo's own output (12 fF) and the fast line (7 fF). With the input resistors first in the servo's stack order the lanes are short and those two couplings are gone, which gave 45.9 degrees. The lead across RF1 then went from 4.85 to 5.3 um, for 46.6 degrees at slow against 7.05 MHz at the cold crossing with low passives and an eye of 54.8% at ff, 85 C, 1.7 V with high passives (`signoff sim` runs of 2026-12-22 at 18:50 UTC on the extracted core, bias and servo).
 
 ## Trim
 
@@ -42,6 +43,7 @@ Each entry is a case where a block or bench did not work, with its cause and the
 - **Re-acquisition after power-down of 190 to 340 us in the normal servo mode.** With the ambient changed between 0 and 20 uA while the channel slept, the servo slewed at the rate that the saturated outputs drive through 2.4 MOhm, and the tail near the standing current settled slowly in weak inversion. The fast-acquire mode shorts two of the three input segments, which made the worst case settle within 1 mV 238 us after the bias returned (ss, -40 C, 20 to 0 uA, schematic core, controls driven from sources).
 - **Folding resistors of 1.1 um that the kit cannot draw.** Magic's generator draws high-resistance poly in five widths only (0.35, 0.69, 1.41, 2.85 and 5.73 um). They are 1.41 by 2310 um now, the same resistance within 0.03% at tt and 3260 um2 instead of 2000.
 - **Transimpedance 5.5 dB high at 50 uA of ambient at slow and 3.8 dB low at fast, with 27 kOhm sink degeneration.** The P sink's range was set by its degeneration. At slow (ss, -40 C, 1.7 V, high passives) the servo's output reached avdd at 35 uA, with xmoutsrc 129 mV into triode, and the sink carried 29.5 uA with 0.88 V across its 29.7 kOhm. The rest of the ambient flowed through RF, and at 50 uA inp reached 1.70 V with the OTA's xinp and xcasp1 in triode. At fast (ff, 85 C, 1.9 V, low passives) the source rose into the 1.03 V input common mode instead: the sink kept 71 mV of drain headroom at 35 uA and was 59 mV into triode at 50 uA. At 20 uA every one of these devices kept 184 mV or more, so the 0 to 20 uA row never showed it. Tried first: 11 kOhm (47 um) in the P sink, the N sink and the N sink's replica, which keeps the sink 215 mV and xmoutsrc 144 mV above saturation at 50 uA at slow. It doubled the sinks' transconductance at 20 uA, and the servo crossed at 9.67 kHz at fast (limit 8 kHz) with 68.7 degrees. The fix adds integrating and reference capacitors of 28 pF instead of 20 pF: crossings of 1.71 to 6.99 kHz and 75 degrees or more over the corners. The spread from 0 to 50 uA fell from 0.19, 5.50 and 3.80 dB to 0.017, 0.033 and 0.014 dB at tt, slow and fast. With 35 and 50 uA the eye had been 53.8 to 78.0% with 126 bit errors at tt, at slow with 35 uA and at fast with 50 uA, and at slow with 50 uA the output followed the inverted data. It is now 64.6 to 77.0% with no bit error. The cost is noise: the sinks now lead it at slow, and the noise at 20 uA rose from 11.1, 10.1 and 13.5 nA to 12.5, 11.2 and 14.0 nA. All figures are from `signoff sim` of the ambient, eye, loops and noise benches on the schematic at tt, slow and fast, and from operating points of the ambient bench's decks at 20, 35 and 50 uA.
+- **Supply rejection of 3.9 nA per mV at slow once the servo was drawn.** The block's router laid its met4 lanes in alphabetical order, so stage1, which follows avdd through the folding resistors, ran beside the P sink's source (32 fF), and a stage1 column stood in the sinks' channel for its power-down switch (15 fF more). Ripple on the sink's source is input current on inp alone. Removing single couplings from the extracted netlist showed that this one took the figure from 2.3 to 3.9 nA per mV. The lanes now follow an order in which the sinks' nets lie farthest from the amplifier's, with a free lane between groups, and the switch stands with the amplifier: 2.36 nA per mV at slow (`signoff sim` of 2026-12-22 at 18:45 UTC), against 2.5.
 
 ## Power-down
 
