@@ -4,17 +4,20 @@
 * The 2.4 MOhm resistors isolate the outputs and are the integrator's linear
 * transconductance. They carry no DC current, so their mismatch adds no offset.
 * Three segments each keep the poly plate capacitance off the outputs.
-* 800 kOhm segment, 0.35 um wide for the least plate capacitance
-xrinp1 outp rinp1 avss sky130_fd_pr__res_high_po w=0.35 l=802
-xrinp2 rinp1 rinp2 avss sky130_fd_pr__res_high_po w=0.35 l=802
-xrinp3 rinp2 rinp3 avss sky130_fd_pr__res_high_po w=0.35 l=802
-xrinn1 outn rinn1 avss sky130_fd_pr__res_high_po w=0.35 l=802
-xrinn2 rinn1 rinn2 avss sky130_fd_pr__res_high_po w=0.35 l=802
-xrinn3 rinn2 rinn3 avss sky130_fd_pr__res_high_po w=0.35 l=802
+* 0.35 um wide for the least plate capacitance; 570 kOhm at the output, 910 kOhm
+* for each of the other two
+xrinp1 outp rinp1 avss sky130_fd_pr__res_high_po w=0.35 l=573
+xrinp2 rinp1 rinp2 avss sky130_fd_pr__res_high_po w=0.35 l=916.5
+xrinp3 rinp2 rinp3 avss sky130_fd_pr__res_high_po w=0.35 l=916.5
+xrinn1 outn rinn1 avss sky130_fd_pr__res_high_po w=0.35 l=573
+xrinn2 rinn1 rinn2 avss sky130_fd_pr__res_high_po w=0.35 l=916.5
+xrinn3 rinn2 rinn3 avss sky130_fd_pr__res_high_po w=0.35 l=916.5
 
 * FAST ACQUIRE
-* Shorting the two segments nearer the summing node makes the integrator about
-* three times faster. There the outputs do not see the switches' capacitance.
+* Shorting the two segments nearer the summing node makes the integrator 4.2
+* times faster, which with 28 pF keeps the time constant of the earlier 20 pF
+* integrator at three times. There the outputs do not see the switches'
+* capacitance.
 xfastpn rinp1 fast rinp3 avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfastpp rinp1 fast_n rinp3 avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfastnn rinn1 fast rinn3 avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

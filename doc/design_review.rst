@@ -196,7 +196,7 @@ of that. Figures in the last column name the run that gave them.
      - A held servo state need not fit on waking.
      - serious
      - In power-down the sinks' sources open and both inputs tie to ``vpd``. On
-       waking the sequencer holds the servo while the core starts, runs it three
+       waking the sequencer holds the servo while the core starts, runs it 4.2
        times faster for 11 clock cycles and at its normal speed for 2 more, then
        raises ``ready``. The counts cover an ambient change of 0 to 20 uA or 20 to
        0 uA during power-down at every corner.

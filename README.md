@@ -78,16 +78,16 @@ Both plots are from the run above, at the typical corner with 20 uA of ambient l
 
 ## Headroom
 
-`make headroom` takes an operating point at every corner, crossing and mid-step case on the schematic and prints the margin of every current source, cascode and amplifying device above its saturation voltage (doc/headroom.md). That record was made before the power-down switches and the sequencer were added, and has not been made again since; the switches sit in series with resistors or at nodes that carry no bias current. In it every device keeps 100 mV or more except at two crossings:
+`make headroom` takes an operating point at every corner, crossing and mid-step case on the schematic and prints the margin of every current source, cascode and amplifying device above its saturation voltage (doc/headroom.md, made on 2026-12-22 at 18:58 UTC with the power-down switches, the sequencer and the present servo). Every device keeps 100 mV or more except at two crossings, which stand in `signoff/pending`:
 
-- ff, 85 C, 1.7 V with high passives: the servo's cascodes 38 mV and the OTA's cascodes 48 mV, because the 210 kOhm that sets the folding sources' drop is high there. This crossing also has the lowest eye (50.2%). The offset bench is not run at the crossings, so the servo's loss of first-stage gain there is not measured.
+- ff, 85 C, 1.7 V with high passives: the servo's cascode 35 mV and the OTA's cascodes 49 and 50 mV, because the 210 kOhm that sets the folding sources' drop is high there.
 - ss, -40 C, 1.7 V with low passives: the OTA's folding sources 87 mV, because the same resistor is low there.
 
-A larger drop for the folding sources trades the one against the other; the OTA tail, the reason for the review's finding, now keeps 108 mV at the slow corner.
+A larger drop for the folding sources trades the one against the other; the OTA tail, the reason for the review's finding, keeps 108 mV at the slow corner.
 
 ## Layout
 
-The core is drawn by `layout/iritia_core.py` with gdstk, from kit devices made by Magic's generators (`layout/kit.py`), and placed and wired by the scripts of each block (`layout/ota.py`, `layout/cmfb.py`, `layout/tnet.py`). The input pair is common-centroid (ABBA fingers with dummies), the CMFB's sense pairs share one row mirrored about its centre, the switch that opens the CMFB's divider in power-down sits beside the divider's lower half, and the two T-networks are mirrored about the centre line, with each MIM's bottom plate on the node the schematic puts second. The MIMs' top-plate vias cover a fifth of the plate along the edge where their wiring arrives, because Magic counts the met4 over met3 inside a MIM as capacitance on top of the model and full coverage overstated each capacitor by about 4%.
+The core is drawn by `layout/iritia_core.py` with gdstk, from kit devices made by Magic's generators (`layout/kit.py`), and placed and wired by the scripts of each block (`layout/ota.py`, `layout/cmfb.py`, `layout/tnet.py`). The input pair is common-centroid (ABBA fingers with dummies), the CMFB's sense pairs share one row mirrored about its centre, the switch that opens the CMFB's divider in power-down sits beside the divider's lower half, and the two T-networks are mirrored about the centre line, with RTX below the RT string and its switch beside it, gated from the ct1 bus, with each MIM's bottom plate on the node the schematic puts second. The MIMs' top-plate vias cover a fifth of the plate along the edge where their wiring arrives, because Magic counts the met4 over met3 inside a MIM as capacitance on top of the model and full coverage overstated each capacitor by about 4%.
 
 The core is 233.0 by 134.5 um (31,338 um2, `signoff run signoff/core.toml` in the CI run of 2026-12-22 at 06:24 UTC, which also gave the figures below). `signoff/core.toml` checks it alone: zero DRC errors in KLayout's deck and Magic's rules, an LVS match, and the core's open-loop differential gain at 1 kHz (37.8 dB worst, fast, against a 32 dB row). `make layout` writes build/gds/iritia_core.gds; no GDS or extraction output is committed.
 
@@ -99,7 +99,7 @@ The bias cell is 94.6 by 77.3 um (7,317 um2, `signoff run signoff/bias.toml` of 
 
 ![Bias layout](doc/plots/bias_layout.png)
 
-The servo is drawn by `layout/servo.py` in the same way, from its schematic's sizes. The input pair's 24 drain pairs of 10/10 um fingers stand in four rows of six, patterned ABBAAB, BAABBA, BAABBA, ABBAAB, so that both devices share one centroid across and along the rows, with a dummy at each end of every row. The dummies' gates reach the tail on a track of their own, because a gate joined to the tail strip beside it would come within 0.05 um of the next 10 um gate contact. The degenerated mirror and the cascodes are drawn as twins, the two devices of each side by side in equal rings. Each mirror device is one 4/16 um finger over its own degeneration resistor, so the two share no strip and cannot be interdigitated. The N sink's replica stands between the two sinks it copies. The MIMs are arrays of equal units no larger than 30 um, the largest that the kit's generator draws: four by four units of 25 um for each 20 pF capacitor and three by three of 23.5 um for the 10 pF one. Their top-plate vias cover a fifth of each unit, as in the core; at full coverage Magic added 905 fF across a 20 pF array, against 225 fF at a fifth (extractions of one array alone). The folding resistors are 1.41 by 2310 um, because the kit draws high-resistance poly in five widths only (0.35, 0.69, 1.41, 2.85 and 5.73 um); the 1.1 by 1802 um of the first cut has the same resistance within 0.03% (ngspice operating point at tt) and a smaller area.
+The servo is drawn by `layout/servo.py` in the same way, from its schematic's sizes. The input pair's 24 drain pairs of 10/10 um fingers stand in four rows of six, patterned ABBAAB, BAABBA, BAABBA, ABBAAB, so that both devices share one centroid across and along the rows, with a dummy at each end of every row. The dummies' gates reach the tail on a track of their own, because a gate joined to the tail strip beside it would come within 0.05 um of the next 10 um gate contact. The degenerated mirror and the cascodes are drawn as twins, the two devices of each side by side in equal rings. Each mirror device is one 4/16 um finger over its own degeneration resistor, so the two share no strip and cannot be interdigitated. The N sink's replica stands between the two sinks it copies. The MIMs are arrays of equal units no larger than 30 um, the largest that the kit's generator draws: four by four units of 25 um for each 20 pF capacitor and three by three of 23.5 um for the 10 pF one. Their top-plate vias cover a fifth of each unit, as in the core; at full coverage Magic added 905 fF across a 20 pF array, against 225 fF at a fifth (extractions of one array alone). The input resistors stand first, so that the output lanes from the pins at the left edge stay short, and the met4 lanes that join each net's columns follow a fixed order in which the sinks' nets lie farthest from the amplifier's, with a free lane between groups; in alphabetical order stage1 ran beside the P sink's source and the supply rejection at slow read 3.9 nA per mV (doc/failures.md). The folding resistors are 1.41 by 2310 um, because the kit draws high-resistance poly in five widths only (0.35, 0.69, 1.41, 2.85 and 5.73 um); the 1.1 by 1802 um of the first cut has the same resistance within 0.03% (ngspice operating point at tt) and a smaller area.
 
 The servo is 635.7 by 264.4 um (168,040 um2, `signoff run signoff/servo.toml` of 2026-12-22 at 17:43 UTC on commit 54b0d76, which ended in SIGNOFF PASS), most of it the five MIMs. `signoff/servo.toml` checks it alone: zero DRC errors in KLayout's deck and Magic's rules, an LVS match, and the servo_offset row, the servo's input offset with the channel stood in for by its transimpedance, worst of 30 mismatch samples at tt: 0.311 mV against a 0.5 mV row. Without mismatch it is 0.042 mV at tt, 0.002 mV at slow and 0.080 mV at fast (`signoff sim` of the same bench at each corner).
 
@@ -113,7 +113,7 @@ The servo is 635.7 by 264.4 um (168,040 um2, `signoff run signoff/servo.toml` of
 |---|---|---|
 | bias_on | bias running, sinks' sources closed, CMFB divider closed, input ties open | vbn to avss, vbp to avdd, the vref and vcm dividers and both sinks' sources open, inp and inn tied to vpd |
 | hold | servo held: both integrator inputs and both sink-gate filters isolated by transmission gates | servo free |
-| fast | servo fast acquire: two of the three input segments shorted, three times faster | normal servo |
+| fast | servo fast acquire: the two input segments nearer the summing node shorted, 4.2 times faster | normal servo |
 
 | state | bias_on | hold | fast | ready | next |
 |---|---|---|---|---|---|
@@ -166,7 +166,7 @@ The model bench (`python3 -m model.bench`, a command bench on iritia_core, iriti
 | `iritia_core` | cells/iritia_core.spice | the drawn core: OTA, CMFB and both T-networks |
 | `iritia_ota` | cells/iritia_ota.spice | fully differential folded cascode, NMOS input pair |
 | `iritia_cmfb` | cells/iritia_cmfb.spice | differential-difference pair, vcm from a 0.56 avdd divider that power-down opens |
-| `iritia_tnet` | cells/iritia_tnet.spice | RF1, RF2, leads across each, CT code 0 lead, three CT segments, RT base and two binary segments |
+| `iritia_tnet` | cells/iritia_tnet.spice | RF1, RF2, leads across each, CT code 0 lead, three CT segments, RT base and two binary segments, and RTX under them for CT code 1 |
 | `iritia_servo` | cells/iritia_servo.spice | active-RC integrator with an NMOS output stage, alike P and N sinks, hold and fast-acquire switches |
 | `iritia_bias` | cells/iritia_bias.spice | mirror tree from `iref`, stopped by bias_on |
 | `iritia_seq` | rtl/iritia_seq.sv, cells/iritia_seq.spice | the wake-up sequencer; the SPICE netlist is generated from the flow's gate-level netlist by `make seq-netlist` |
@@ -174,7 +174,7 @@ The model bench (`python3 -m model.bench`, a command bench on iritia_core, iriti
 
 ## T-network and trim
 
-Codes 1, 2 and 3 give C0 + C1, C0 + C2 and C0 + C1 + C2, in ratios of 1, 1.24 and 1.54. C0 is switched in by either CT bit through two parallel switches, so code 0 alone opens every segment. Each CT step then equals four RT steps, and the twelve peaking codes put their zeros 3.8 to 6.0% apart over a span of 1.72 at typical (trim printout of the extracted run above), so the nearest zero is within 3.0% of the LED pole over the whole table. The boost runs from 2.17 at RT code 0 to 2.70 at RT code 3.
+Codes 1, 2 and 3 give C0 + C1, C0 + C2 and C0 + C1 + C2, with C0 switched in by either CT bit through two parallel switches, so code 0 alone opens every segment. Codes 2 and 3 stand in a ratio of 1.23, so that each of their CT steps equals four RT steps, at boosts of 2.19 to 2.70. Code 1 serves the high-RC end (hot, high passives). There a boost of 2.7 left the loop 45 degrees and its peaking held the eye to 50%, so about 3 kOhm under the RT string, shorted by ct1, runs code 1 at a boost of 1.88 to 2.11, and its CT is 30% under that of code 2 so that its zeros continue the table. At typical the twelve peaking codes put their zeros 3.2 to 6.1% apart over a span of 1.68 (trim printout of the schematic copy at tt, 27 C), so the nearest zero is within 3.1% of the LED pole over the whole table.
 
 The trim searches a test copy of `iritia_tnet` (`benches/trim.inc`). It takes the shunt current as the difference of the currents at both ends of the copy, because the leads across RF1 and RF2 carry part of them. With the drawn core the copy stays the schematic; the extracted core's MIMs are within about 1% of it after the via change above.
 
@@ -219,7 +219,7 @@ Each bench is a plain ngspice deck in `benches/` around the fixture `benches/fix
 | ambient | zt_spread_db (0 to 20 uA), zt_spread50_db (0 to 50 uA) |
 | offset | vod_abs_mv after 50 us from the operating point |
 | supply | idd_ua over the last 5 us of 20 us |
-| loops | pm_diff_deg, pm_cm_deg, pm_servo_deg, each the worst of all 16 codes (Middlebrook's double injection at the channel's loop-break pins) |
+| loops | pm_diff_deg, pm_cm_deg, pm_servo_deg, each the worst of all 16 codes (Middlebrook's double injection at the channel's loop-break pins); also run at the crossings |
 | psrr | psrr_na_per_mv: the differential output per mV of avdd ripple from 10 kHz to 30 MHz, over the mid-band transimpedance, with the photodiode at 3.6 and 4.4 pF |
 | startup | settle_us from a 10 us supply ramp at 20 uA ambient, against an operating point at full supply; step_us after a 0 to 20 uA ambient step |
 | headroom | headroom_min_mv and every device's margin, schematic only (`make headroom`) |
@@ -241,7 +241,7 @@ Eye, bandwidth, peaking, noise, settling and loop margins are measured from the 
 | a CT switch gate crossed to the other bit | tests/faults/layout_crossed_ct_gate.patch | LVS of the core (`signoff/core.toml`) |
 | the gate of the bias cell's servo-leg cascode crossed to vbn | tests/faults/layout_crossed_bias_cascode_gate.patch | LVS of the bias cell (`signoff/bias.toml`) |
 | the gates of the servo's N sink replica crossed to gaten | tests/faults/layout_crossed_servo_replica_gate.patch | LVS of the servo (`signoff/servo.toml`) |
-| the bias cell's NMOS reference at twice its width | tests/faults/bias_reference_doubled.patch | row model_bw_own, the model's own bandwidth (`signoff/iritia.toml`) |
+| the bias cell's NMOS reference at twice its width | tests/faults/bias_reference_doubled.patch | row noise, 143 to 348 nA against 15 (`signoff/iritia.toml`) |
 | the sequencer's state and count registers on a synchronous reset | tests/faults/seq_sync_reset.patch | row logic_reset (`signoff/iritia.toml`) |
 
 ## Status
@@ -258,6 +258,6 @@ The datasheet (doc/datasheet.md) lists what changed from the 0.35 um single-ende
 
 - The servo's transconductor is its 2.4 MOhm input resistors into an active-RC integrator, not a subthreshold transconductor. They isolate the outputs and make the integrator linear over the whole swing, so start-up slews in well under 1 ms.
 - The servo steers the P sink only. The N sink is alike to it (100/1 um with 11 kOhm) and its gate sits at the standing current of a replica through the same 270 kOhm and 20 pF filter. The servo's NMOS output stage rests on avss, so neither gate carries supply ripple, and steering the N sink as well would need a second output of the opposite sign for no gain in rejection. Offset of either sign is nulled by the P sink moving about its 1 uA standing current.
-- The lead capacitance is split: 0.05 pF across RF1, 0.025 pF across RF2, and a lead across RF2 that two series PMOS switches connect at CT code 0 only. A single CF across the whole T-network meets the boosted feedback impedance and closed the eye at the hot corners.
+- The lead capacitance is split: 0.06 pF across RF1, 0.025 pF across RF2, and a lead across RF2 that two series PMOS switches connect at CT code 0 only. A single CF across the whole T-network meets the boosted feedback impedance and closed the eye at the hot corners.
 - `iritia_tnet` has an avdd port for the code-0 lead's switches, and `iritia_rx` a vpd pin.
 - The vcn reference has no cascode, because three devices in series do not fit 1.7 V at the hot corners.

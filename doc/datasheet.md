@@ -142,7 +142,7 @@ inn carries a 4 pF MIM to vpd inside the IP, so supply and substrate noise reach
 
 ### Power-down
 
-pd high stops the bias, opens the sinks' sources and ties inp and inn to vpd, so the photocurrent circulates in the photodiode and the supply carries none of it. The servo's state is held, but the light may change while the node sleeps, so on pd falling the sequencer turns the bias on, holds the servo while the core settles, runs the servo three times faster, returns it to its normal speed and then raises ready. The counts (2, 11 and 2 cycles of a 32.768 kHz clk) cover an ambient change over the whole 0 to 20 uA range in either direction, whatever the hold time, and the first power-up after reset, where the sink's gate starts from 0 V. ready must be waited for before the output is sampled. A pd pulse of under 3 cycles may be missed or may lengthen the wake-up by a cycle. During power-down the bias, the CMFB's divider and the sinks are off, and the supply current is leakage.
+pd high stops the bias, opens the sinks' sources and ties inp and inn to vpd, so the photocurrent circulates in the photodiode and the supply carries none of it. The servo's state is held, but the light may change while the node sleeps, so on pd falling the sequencer turns the bias on, holds the servo while the core settles, runs the servo 4.2 times faster, returns it to its normal speed and then raises ready. The counts (2, 11 and 2 cycles of a 32.768 kHz clk) cover an ambient change over the whole 0 to 20 uA range in either direction, whatever the hold time, and the first power-up after reset, where the sink's gate starts from 0 V. ready must be waited for before the output is sampled. A pd pulse of under 3 cycles may be missed or may lengthen the wake-up by a cycle. During power-down the bias, the CMFB's divider and the sinks are off, and the supply current is leakage.
 
 ## Changes from the 0.35 um reference design
 

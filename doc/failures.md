@@ -50,6 +50,7 @@ Each entry is a case where a block or bench did not work, with its cause and the
 - **CMFB divider left on in power-down.** The vcm divider of the CMFB runs from avdd to avss inside the drawn core and drew about 1.1 uA, most of the power-down current at first. A switch now opens its lower end, with bias_on brought into the core as a pin.
 - **ready 92 us before the output settled after the first power-up at the slow corner.** The sequencer's fast phase was 8 cycles (244 us), which covered every wake-up from power-down, but after a power-up the P sink's gate starts at 0 V. With the ambient at 0 the output error is only the N sink's standing current through the feedback (40 mV), so the integrator needed about 200 us to bring the gate up to its threshold before the loop acted. The fast phase is now 11 cycles.
 - **The sequencer's testbench failed ready's timing after short pd pulses.** With 12 cycles from wake to ready, random pd pulses shorter than 3 cycles ended before the sequencer reached its power-down state, or were not seen by the synchroniser, so ready rose a cycle late or on the earlier schedule. The reference model agreed with the RTL at every cycle. The timing of ready is now checked after pd pulses of 3 cycles or more, which the datasheet states as the shortest power-down.
+- **ready 75 us before the output settled after the first power-up at slow, with the 28 pF integrator.** The larger integrating capacitors that keep the servo's crossing under 8 kHz with 11 kOhm sinks made the fast phase 1.4 times slower, and after reset, when the P sink's gate starts from 0 V, the output reached 1 mV of its settled value at 548 us against ready at 474 us (CI run of 2026-12-22 at 19:01 UTC). Longer counts would have taken the wake-up past 600 us. The input segment at the output is now 570 kOhm and the two that fast acquire shorts 910 kOhm each, so fast acquire is 4.2 times faster and keeps the earlier time constant: settled at 413 us, ready at 474 us (`signoff sim` of the wake bench at slow, 2026-12-22 at 19:52 UTC).
 
 ## Benches
 
@@ -85,3 +86,4 @@ Each entry is a case where a block or bench did not work, with its cause and the
 - **No lead size gives both thin margins room.** At the highest-boost code (RT 3, CT 1) the differential loop has its least phase margin, and the trim chooses the same code at ff, 85 C, 1.7 V with high passives, where the eye is thinnest. On the extracted core with the lead across RF1 at 4.8 um (decks from `signoff sim` with the sequencer's outputs tied to their reset levels, the leads' sizes changed in the extracted netlist, run in ngspice), the phase margin at slow with 20 uA and the eye at that crossing were: CF 4.8 um 44.99 degrees and 50.15%; 5.0 um 45.32 and 49.75%; 5.2 um 45.67 and 49.34%; 5.5 um 46.22 and 48.72%; with CF at 4.8 um and the lead across RF2 at 3.2 um 45.23 and 49.73%, at 3.6 um 45.50 and 49.26%. Each tenth of a degree costs about a tenth of a point of eye, since the extra damping slows the same code that sets the eye. The leads stay at 4.85 and 2.8 um, which gave 45.06 degrees at slow (45.10 at tt) and 50.05% in the CI run of 2026-12-22 at 06:24 UTC. More margin on both would need a change to that code's boost, not to the leads; that was not tried.
 - **Operating-point raw file rejected for a repeated name.** ngspice writes the first vector of a plot without a scale twice. The reader now accepts exactly that copy and still rejects any other repeat.
 - **Offset samples stuck with the servo off, 0.28 to 0.48 V at 20 uA ambient, after the bias cell was drawn.** With only the bias extracted, the offset bench's operating point failed gmin and source stepping in 3 of 30 samples at tt (2 of 30 with seed 2), ngspice fell back to a transient operating point, and the channel settled with the P sink's gate near 0.2 V and inp near vpd. The schematic bias gave no such sample in 60 (the default seed and seed 2). The extracted netlist changes every sample's draws and the solver's path; with the servo drawn as well, none of the 60 samples at tt fell back. `.option rshunt=1e12` let the one sample that was tried converge in true gmin stepping. The benches are not guarded against the fallback yet.
+- **The bias fault no longer caught by the model's bandwidth.** With the bias cell and the servo drawn and the servo's sinks at 11 kOhm, the channel with the doubled NMOS reference kept the model's own bandwidth above 7 MHz at tt and slow, and at fast the model bench stopped on a transistor response that never fell 3 dB (CI run of 2026-12-22 at 19:01 UTC). The transistor channel's noise shows the fault plainly, 143 to 348 nA against 15 over the three corners (the fault's noise runs of 2026-12-22 at 19:58 UTC), so the fault is now judged on the noise row.
