@@ -9,7 +9,7 @@ from layout.stacks import KINDS, Capacitor, Row, Twin, chain, draw, finger, fold
 
 SCHEMATIC = os.path.join(kit.ROOT, "cells", "iritia_servo.spice")
 PORTS = ("outp", "outn", "snkp", "snkn", "ibs", "bias_on", "hold", "fast")
-SEGMENT = 45.0            # target length of a resistor segment
+SEGMENT = 40.0            # target length of a resistor segment
 FOLD_SEGMENT = 100.0      # the folding resistors in long segments, for fewer end contacts
 PAIR_ROWS = ("ABBAAB", "BAABBA", "BAABBA", "ABBAAB")
 

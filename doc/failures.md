@@ -44,6 +44,7 @@ Each entry is a case where a block or bench did not work, with its cause and the
 - **Folding resistors of 1.1 um that the kit cannot draw.** Magic's generator draws high-resistance poly in five widths only (0.35, 0.69, 1.41, 2.85 and 5.73 um). They are 1.41 by 2310 um now, the same resistance within 0.03% at tt and 3260 um2 instead of 2000.
 - **Transimpedance 5.5 dB high at 50 uA of ambient at slow and 3.8 dB low at fast, with 27 kOhm sink degeneration.** The P sink's range was set by its degeneration. At slow (ss, -40 C, 1.7 V, high passives) the servo's output reached avdd at 35 uA, with xmoutsrc 129 mV into triode, and the sink carried 29.5 uA with 0.88 V across its 29.7 kOhm. The rest of the ambient flowed through RF, and at 50 uA inp reached 1.70 V with the OTA's xinp and xcasp1 in triode. At fast (ff, 85 C, 1.9 V, low passives) the source rose into the 1.03 V input common mode instead: the sink kept 71 mV of drain headroom at 35 uA and was 59 mV into triode at 50 uA. At 20 uA every one of these devices kept 184 mV or more, so the 0 to 20 uA row never showed it. Tried first: 11 kOhm (47 um) in the P sink, the N sink and the N sink's replica, which keeps the sink 215 mV and xmoutsrc 144 mV above saturation at 50 uA at slow. It doubled the sinks' transconductance at 20 uA, and the servo crossed at 9.67 kHz at fast (limit 8 kHz) with 68.7 degrees. The fix adds integrating and reference capacitors of 28 pF instead of 20 pF: crossings of 1.71 to 6.99 kHz and 75 degrees or more over the corners. The spread from 0 to 50 uA fell from 0.19, 5.50 and 3.80 dB to 0.017, 0.033 and 0.014 dB at tt, slow and fast. With 35 and 50 uA the eye had been 53.8 to 78.0% with 126 bit errors at tt, at slow with 35 uA and at fast with 50 uA, and at slow with 50 uA the output followed the inverted data. It is now 64.6 to 77.0% with no bit error. The cost is noise: the sinks now lead it at slow, and the noise at 20 uA rose from 11.1, 10.1 and 13.5 nA to 12.5, 11.2 and 14.0 nA. All figures are from `signoff sim` of the ambient, eye, loops and noise benches on the schematic at tt, slow and fast, and from operating points of the ambient bench's decks at 20, 35 and 50 uA.
 - **Supply rejection of 3.9 nA per mV at slow once the servo was drawn.** The block's router laid its met4 lanes in alphabetical order, so stage1, which follows avdd through the folding resistors, ran beside the P sink's source (32 fF), and a stage1 column stood in the sinks' channel for its power-down switch (15 fF more). Ripple on the sink's source is input current on inp alone. Removing single couplings from the extracted netlist showed that this one took the figure from 2.3 to 3.9 nA per mV. The lanes now follow an order in which the sinks' nets lie farthest from the amplifier's, with a free lane between groups, and the switch stands with the amplifier: 2.36 nA per mV at slow (`signoff sim` of 2026-12-22 at 18:45 UTC), against 2.5.
+- **Supply rejection of 2.56 nA per mV at slow after the input segments were resized.** With the input resistors cut into segments of about 45 um, the new 570 and 910 kOhm segments moved every tap and column of the two input stacks, and the slow corner's figure went from 2.31 to 2.56 nA per mV (CI run of 2026-12-22 at 19:59 UTC). Removing the servo's signal-to-signal couplings from the extracted netlist gave 1.97, but no single coupling or group of the largest accounted for it: they partly cancel between the two sides. With segments of about 40 um the drawing gives 1.92 (`signoff sim` of 2026-12-22 at 20:47 UTC). The figure depends on the servo's routing to a few tenths of a nA per mV, which the row's margin must cover.
 
 ## Power-down
 
