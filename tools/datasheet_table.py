@@ -73,7 +73,9 @@ def source(bench, netlists, drawn):
     """Where a figure comes from: the model, or the transistors with the drawn cells extracted."""
     if bench in MODEL_BENCHES:
         return "model"
-    unknown = sorted({netlist for netlist in netlists if netlist not in ("schematic", "extracted")})
+    # signoff labels a run "configured" when it used the configuration's netlists,
+    # which are the extracted layouts of the drawn cells
+    unknown = sorted({netlist for netlist in netlists if netlist not in ("schematic", "extracted", "configured")})
     if unknown:
         raise SystemExit(f"unknown netlist {', '.join(unknown)} in values.csv")
     return "extracted " + ", ".join(drawn) if drawn else "schematic"

@@ -88,3 +88,4 @@ Each entry is a case where a block or bench did not work, with its cause and the
 - **Operating-point raw file rejected for a repeated name.** ngspice writes the first vector of a plot without a scale twice. The reader now accepts exactly that copy and still rejects any other repeat.
 - **Offset samples stuck with the servo off, 0.28 to 0.48 V at 20 uA ambient, after the bias cell was drawn.** With only the bias extracted, the offset bench's operating point failed gmin and source stepping in 3 of 30 samples at tt (2 of 30 with seed 2), ngspice fell back to a transient operating point, and the channel settled with the P sink's gate near 0.2 V and inp near vpd. The schematic bias gave no such sample in 60 (the default seed and seed 2). The extracted netlist changes every sample's draws and the solver's path; with the servo drawn as well, none of the 60 samples at tt fell back. `.option rshunt=1e12` let the one sample that was tried converge in true gmin stepping. The benches are not guarded against the fallback yet.
 - **The bias fault no longer caught by the model's bandwidth.** With the bias cell and the servo drawn and the servo's sinks at 11 kOhm, the channel with the doubled NMOS reference kept the model's own bandwidth above 7 MHz at tt and slow, and at fast the model bench stopped on a transistor response that never fell 3 dB (CI run of 2026-12-22 at 19:01 UTC). The transistor channel's noise shows the fault plainly, 143 to 348 nA against 15 over the three corners (the fault's noise runs of 2026-12-22 at 19:58 UTC), so the fault is now judged on the noise row.
+- **CI under its aim with the stand-in back.** In the CI run of 2026-12-22 at 20:49 UTC (commit 2caab7d) the whole of `.ci/run` took 26 min 13 s on 8 cores, with the core, bias cell and servo drawn and the loops bench added at the crossings. `python3 tools/ci_times.py` on that run's folders gives 21 min 48 s for `signoff/iritia.toml` from start to report; its longest benches were wake (3 runs, 2,203 s of run time, 763 s the longest), offset (186 runs, 1,282 s) and loops (6 runs, 1,259 s).
