@@ -167,7 +167,7 @@ of that. Figures in the last column name the run that gave them.
        unlike sinks on the two inputs, a single-ended servo, and the photodiode
        and dummy returned to avdd itself.
      - serious
-     - Alike sinks (100/1 um, 27 kOhm) on both inputs, the N sink's gate from a
+     - Alike sinks (100/1 um, 27 kOhm, 11 kOhm since M5) on both inputs, the N sink's gate from a
        replica through the same filter, the servo's output stage made NMOS so its
        output rests on avss, and the photodiode's cathode and the dummy returned
        to ``vpd``, 5 kOhm and 40 pF from avdd.

@@ -198,8 +198,7 @@ def tnet_cell():
     kit.rect(cell, "met1", RT_X - 1.385, bottom_end[1], bottom_end[2], bottom_end[1] + 0.6)
 
     # RT switches: swr0 across rts1, swr1 across rts2
-    for net, link, low_link, bus, gate in (("rt0", r1, r2, RT0_BUS, "gates_top"),
-                                           ("rt1", r2, b, RT1_BUS, "gates_top")):
+    for net, link, low_link, bus in (("rt0", r1, r2, RT0_BUS), ("rt1", r2, b, RT1_BUS)):
         size = sizes["xswr" + net[-1]]
         device = kit.nfet(size["w"], size["l"], 1, viagl=100, viagr=100)
         # swr1 sits lower, so that its top gate clears swr0's source coming down to r2
@@ -214,24 +213,16 @@ def tnet_cell():
         kit.via_stack(cell, "met1", "met2", link[0], y + 0.2, link[2], y + 1.9)
         kit.rect(cell, "met2", link[0], y + 0.2, left[2], y + 1.9)
 
-        # source to the link below, or to avss through the ring
-        if low_link is not None:
-            strip_vias(cell, right, y - 1.9, y - 0.2)
-            kit.via_stack(cell, "met1", "met2", low_link[0], low_link[3] - 1.7, low_link[2], low_link[3])
-            kit.rect(cell, "met2", low_link[0], low_link[3] - 1.7, right[2] + 0.07, low_link[3])
-            kit.rect(cell, "met2", right[0] - 0.07, low_link[3] - 1.7, right[2] + 0.07, y - 0.2)
-        else:
-            ring = terminals["ring_met1"][1]
-            kit.rect(cell, "met1", right[0], y - 1.9, ring[2], y - 0.2)
+        # source to the link below
+        strip_vias(cell, right, y - 1.9, y - 0.2)
+        kit.via_stack(cell, "met1", "met2", low_link[0], low_link[3] - 1.7, low_link[2], low_link[3])
+        kit.rect(cell, "met2", low_link[0], low_link[3] - 1.7, right[2] + 0.07, low_link[3])
+        kit.rect(cell, "met2", right[0] - 0.07, low_link[3] - 1.7, right[2] + 0.07, y - 0.2)
 
-        # gate to its code bus; the other contact is grown outward to the met1 minimum area
-        if gate == "gates_top":
-            spare = terminals["gates_bottom"][0]
-            kit.rect(cell, "met1", spare[0], spare[1] - 0.1, spare[2], spare[3])
-        else:
-            spare = terminals["gates_top"][0]
-            kit.rect(cell, "met1", spare[0], spare[1], spare[2], spare[3] + 0.1)
-        pad = terminals[gate][0]
+        # top gate to its code bus; the bottom contact is grown to the met1 minimum area
+        spare = terminals["gates_bottom"][0]
+        kit.rect(cell, "met1", spare[0], spare[1] - 0.1, spare[2], spare[3])
+        pad = terminals["gates_top"][0]
         cx, cy = (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2
         kit.via_point(cell, "met1", "met2", cx, cy, long="x")
         kit.rect(cell, "met2", cx, cy - 0.13, bus + BUS_WIDTH, cy + 0.13)

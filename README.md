@@ -179,7 +179,7 @@ The model bench (`python3 -m model.bench`, a command bench on iritia_core, iriti
 
 ## T-network and trim
 
-Codes 1, 2 and 3 give C0 + C1, C0 + C2 and C0 + C1 + C2, with C0 switched in by either CT bit through two parallel switches, so code 0 alone opens every segment. Codes 2 and 3 stand in a ratio of 1.23, so that each of their CT steps equals four RT steps, at boosts of 2.19 to 2.70. Code 1 serves the high-RC end (hot, high passives). There a boost of 2.7 left the loop 45 degrees and its peaking held the eye to 50%, so about 3 kOhm under the RT string, shorted by ct1, runs code 1 at a boost of 1.88 to 2.11, and its CT is 30% under that of code 2 so that its zeros continue the table. At typical the twelve peaking codes put their zeros 3.2 to 6.1% apart over a span of 1.68 (trim printout of the schematic copy at tt, 27 C), so the nearest zero is within 3.1% of the LED pole over the whole table.
+Codes 1, 2 and 3 give C0 + C1, C0 + C2 and C0 + C1 + C2, with C0 switched in by either CT bit through two parallel switches, so code 0 alone opens every segment. Codes 2 and 3 stand in a ratio of 1.23, so that each of their CT steps equals four RT steps, at boosts of 2.19 to 2.70. Code 1 serves the high-RC end (hot, high passives). There a boost of 2.7 left the loop 45 degrees and its peaking held the eye to 50%, so about 3 kOhm under the RT string, shorted by ct1, runs code 1 at a boost of 1.87 to 2.11, and its CT is 30% under that of code 2 so that its zeros continue the table. At typical the twelve peaking codes put their zeros 3.2 to 6.1% apart over a span of 1.68 (trim printout of the ac bench at tt in the CI run of 2026-12-22 at 20:49 UTC), so the nearest zero is within 3.1% of the LED pole over the whole table.
 
 The trim searches a test copy of `iritia_tnet` (`benches/trim.inc`). It takes the shunt current as the difference of the currents at both ends of the copy, because the leads across RF1 and RF2 carry part of them. With the drawn core the copy stays the schematic; the extracted core's MIMs are within about 1% of it after the via change above.
 
