@@ -2,6 +2,9 @@
 .param iamb = 0
 .param fled = 3e6
 .param ledgain = 1
+* CT code whose four RT codes are run, or -1 for all sixteen codes
+.param ctcode = -1
+.csparam loop_ct_code = {ctcode}
 
 * CHANNEL WITH LOOP PROBES
 * The channel opened at its loop-break pins by 0 V probes, with a current injector
@@ -28,12 +31,19 @@ vdata data 0 dc 0
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/trim.inc
 
+* Every ac command solves the operating point again, and the direct Newton
+* iteration never converges here before gmin stepping does. Skipping it and
+* solving with KLU halves the time of each code.
+.option klu noopiter
+
 .control
 set num_threads=1
 save v(inp) v(inn) v(gatep) v(gaten) v(cmc) v(cmc_ota) v(sinkp) i(vprobep) i(vproben) i(vprobec) i(vprobes)
 
 foreach ctb1 0 1
   foreach ctb0 0 1
+    let ct_code = 2 * $ctb1 + $ctb0
+    if loop_ct_code < 0 | ct_code = loop_ct_code
     foreach rtb1 0 1
       foreach rtb0 0 1
         alter @vct0[dc] = $trim_vdd * $ctb0
@@ -101,6 +111,7 @@ foreach ctb1 0 1
         write loop_servo_rt{$rt}_ct{$ct}.raw tloop
         destroy $voltage_run $current_run
       end
+    end
     end
   end
 end

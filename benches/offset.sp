@@ -12,16 +12,14 @@ xdut avdd 0 dvdd 0 vpd inp inn outp outn iref rt0 rt1 ct0 ct1 pd clk rst_n ready
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/trim.inc
 
-* KLU, as in the eye bench.
-.option klu
+* KLU, as in the eye bench. The direct Newton iteration never converges here
+* before gmin stepping does, so it is skipped.
+.option klu noopiter
 
 .control
 set num_threads=1
-save v(outp) v(outn)
+save v(outp) v(outn) v(inp) v(inn) v(avdd)
 tran 0.1u 50u 0 1u
-let vod = v(outp) - v(outn)
-let vod_end = vod[length(vod) - 1]
-let vod_abs_mv = abs(vod_end) * 1000
-echo "vod_abs_mv = $&vod_abs_mv"
+write offset.raw v(outp) v(outn) v(inp) v(inn) v(avdd)
 .endc
 .end

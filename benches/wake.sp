@@ -1,17 +1,27 @@
-* iritia wake bench: first power-up after reset, and wake-ups after ambient changes in power-down
+* iritia wake bench: wake-up after reset, or after an ambient change in power-down
 .param iamb = 0
 .param fled = 3e6
 .param ledgain = 1
 .param dvdd = {vdd}
 
-* SEQUENCE
-* Reset is released 30 us after the supplies ramp. Each power-down is held for
-* 250 us, and the ambient moves 0 to 20 uA in the first and 20 to 0 uA in the
-* second, 150 us after pd rises, once the bias is off.
+* CASES
+* 0: first power-up, reset released 30 us after the supplies ramp from 0.
+* 1, 2: from the settled channel at 0 or 20 uA of ambient, with reset held until
+* 30 us; pd is high for 250 us, and the ambient moves 0 to 20 uA (1) or 20 to
+* 0 uA (2) 150 us after pd rises, once the bias is off. Each run ends 610 us
+* after its wake-up starts.
+* The sequencer counts from the first clock edge after pd falls, so the phase of
+* that fall moves the wake-up by up to a clock period. pd falls 10.8 us (1) and
+* 16.3 us (2) after a rising edge.
+.param wakecase = 0
 .param trelease = 30u
-.param tpd1 = 600u
-.param tpd2 = 1460u
+.param tpd = {wakecase == 2 ? 86.708984e-6 : 81.201172e-6}
 .param thold = 250u
+.param powered = {wakecase == 0 ? 0 : 1}
+.param iambstart = {wakecase == 2 ? 20e-6 : 0}
+.param iambend = {wakecase == 1 ? 20e-6 : 0}
+.param pdhigh = {wakecase == 0 ? 0 : dvdd}
+.csparam wake_stop = {wakecase == 0 ? 600e-6 : tpd + thold + 610e-6}
 
 xdut avdd 0 dvdd 0 vpd inp inn outp outn iref rt0 rt1 ct0 ct1 pd clk rst_n ready iritia_rx
 .include $ROOT/cells/iritia_rx.spice
@@ -21,9 +31,9 @@ xdut avdd 0 dvdd 0 vpd inp inn outp outn iref rt0 rt1 ct0 ct1 pd clk rst_n ready
 
 * SUPPLIES
 * The reference has a supply of its own, so vsupply carries the channel's current alone.
-vsupply avdd 0 dc {vdd} pwl(0 0 10u {vdd})
-vdsupply dvdd 0 dc {dvdd} pwl(0 0 10u {dvdd})
-vrefsupply refsupply 0 dc {vdd} pwl(0 0 10u {vdd})
+vsupply avdd 0 dc {vdd} pwl(0 {powered * vdd} 10u {vdd})
+vdsupply dvdd 0 dc {dvdd} pwl(0 {powered * dvdd} 10u {dvdd})
+vrefsupply refsupply 0 dc {vdd} pwl(0 {powered * vdd} 10u {vdd})
 iref refsupply iref dc 5u
 rref refsupply iref 10meg
 
@@ -32,7 +42,7 @@ rref refsupply iref 10meg
 * real diode would.
 dpd inp vpd pdjunction
 .model pdjunction d (is=1e-15 n=1 cjo=5.35p vj=0.7 m=0.4)
-iambient vpd inp dc 0 pwl(0 0 {tpd1+150u} 0 {tpd1+151u} 20e-6 {tpd2+150u} 20e-6 {tpd2+151u} 0)
+iambient vpd inp dc 0 pwl(0 {iambstart} {tpd+150u} {iambstart} {tpd+151u} {iambend})
 
 * LOGIC PINS
 * 32.768 kHz clock, rising at 15.26 us and every period after, with 2 ns edges and
@@ -60,8 +70,7 @@ vclk clk_drive 0 pwl(
 + 30512.0n 0 30512.1n 0 30512.2n 0 30512.3n 0 30512.4n 0 30512.5n 0 30512.6n 0 30517.6n 0
 + ) r=0
 vrst_n rst_n_drive 0 dc 0 pwl(0 0 {trelease} 0 {trelease+5n} {dvdd})
-vpd pd_drive 0 dc 0 pwl(0 0 {tpd1} 0 {tpd1+5n} {dvdd} {tpd1+thold} {dvdd} {tpd1+thold+5n} 0
-+ {tpd2} 0 {tpd2+5n} {dvdd} {tpd2+thold} {dvdd} {tpd2+thold+5n} 0)
+vpd pd_drive 0 dc 0 pwl(0 0 {tpd} 0 {tpd+5n} {pdhigh} {tpd+thold} {pdhigh} {tpd+thold+5n} 0)
 rclk clk_drive clk 1k
 rrst_n rst_n_drive rst_n 1k
 rpd pd_drive pd 1k
@@ -90,7 +99,7 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 .control
 set num_threads=1
 save v(outp) v(outn) v(ready) v(pd) v(rst_n) v(dvdd) i(vsupply) i(vdsupply)
-tran 0.2u 2330u 0 1u
+tran 0.2u $&wake_stop 0 1u
 write wake.raw v(outp) v(outn) v(ready) v(pd) v(rst_n) v(dvdd) i(vsupply) i(vdsupply)
 .endc
 .end

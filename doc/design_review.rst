@@ -75,7 +75,8 @@ added cases 8 to 10.
      - Every bench prints the trimmed code, its zero error and boost; rows bw,
        peaking and trim_zero at every corner; ``signoff/crossings.toml``, where the
        first cut's table missed by 6.6 to 9.7% and the revised one of case R1
-       meets every row; the model's trim sweep (not built yet).
+       meets every row; the model's trim sweep over LED poles of 1.6 to 4.4 MHz
+       (``make trim-sweep``, doc/trim_sweep.md).
    * - 7
      - With RF1 + RF2 = 40 kOhm, low resistors at -40 C and the OTA's 1/gm leave
        90.2 dBOhm against 90.
@@ -102,7 +103,7 @@ added cases 8 to 10.
      - The model is written as the loop itself (gm, input and output capacitance,
        CF and the T-network), and is compared with the transistors at LED poles of
        1.6 and 4.4 MHz as well as 3 MHz.
-     - Model bench, row model_bw (not built yet).
+     - Model bench, rows model_bw, model_bw_1p6 and model_bw_4p4 at every corner.
    * - 10
      - The crossings left out fast transistors at 85 C and 1.7 V, and fast
        transistors with high passives, where an 18% high sink resistor leaves the

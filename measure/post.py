@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ac, eye, loops, noise, prbs, settle, wake
+from . import ac, eye, loops, noise, offset, prbs, settle, wake
 from .errors import MeasureError
 from .rawfile import RawFileError, read_plot
 
@@ -67,6 +67,15 @@ def post_eye(folder):
     lines.append(f"sampling phase {result.phase:.3f} UI, latency {result.latency} bits, "
                  f"{delay * 1e9:.1f} ns after the bit start")
     return lines
+
+
+def post_offset(folder):
+    plot = read_plot(folder / "offset.raw")
+    final = {name: float(plot.vector(name)[-1]) for name in ("v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(avdd)")}
+    wrong = offset.state_errors(final["v(inp)"], final["v(inn)"], final["v(avdd)"])
+    if wrong:
+        raise MeasureError("offset.raw: the channel ended in a wrong state, " + "; ".join(wrong))
+    return [figure("vod_abs_mv", abs(final["v(outp)"] - final["v(outn)"]) * 1e3)]
 
 
 def post_startup(folder, step_start_us):
@@ -141,48 +150,42 @@ def post_wake(folder):
     pd_rises = wake.edges(time, run.vector("v(pd)"), threshold, rising=True)
     pd_falls = wake.edges(time, run.vector("v(pd)"), threshold, rising=False)
     resets = wake.edges(time, run.vector("v(rst_n)"), threshold, rising=True)
-    if resets.size != 1 or pd_falls.size != 2 or pd_rises.size != 2:
-        raise MeasureError(
-            f"wake.raw: expected one reset release and two power-down pulses, found {resets.size} releases, "
-            f"{pd_rises.size} pd rises and {pd_falls.size} pd falls"
-        )
 
-    # WAKE-UPS
-    # after reset, then after power-down with 0 to 20 uA and with 20 to 0 uA of ambient
-    names = ("after_reset", "light_rise", "light_fall")
-    starts = (resets[0], pd_falls[0], pd_falls[1])
-    ends = (pd_rises[0], pd_rises[1], time[-1])
-    worst = 0.0
-    early = 0
-    for name, start, end in zip(names, starts, ends):
-        result = wake.wake(time, vod, ready, start, end, threshold)
-        lines.append(figure(f"wake_{name}_us", result["wake"] * 1e6))
-        lines.append(figure(f"ready_{name}_us", result["ready"] * 1e6))
-        lines.append(figure(f"settled_{name}_us", result["settled"] * 1e6))
-        worst = max(worst, result["wake"])
-        early += int(result["early"])
-    lines.append(figure("wake_us", worst * 1e6))
-    lines.append(figure("ready_early", early))
+    # ONE WAKE-UP A RUN
+    # after the reset release, or after the one power-down pulse that follows it
+    if resets.size == 1 and pd_rises.size == 0 and pd_falls.size == 0:
+        start = resets[0]
+    elif resets.size == 1 and pd_rises.size == 1 and pd_falls.size == 1 and resets[0] < pd_rises[0] < pd_falls[0]:
+        start = pd_falls[0]
+    else:
+        raise MeasureError(
+            f"wake.raw: expected one reset release, then at most one power-down pulse, found {resets.size} "
+            f"releases, {pd_rises.size} pd rises and {pd_falls.size} pd falls"
+        )
+    result = wake.wake(time, vod, ready, start, time[-1], threshold)
+    lines.append(figure("wake_us", result["wake"] * 1e6))
+    lines.append(figure("ready_us", result["ready"] * 1e6))
+    lines.append(figure("settled_us", result["settled"] * 1e6))
+    lines.append(figure("ready_early", int(result["early"])))
 
     # POWER-DOWN CURRENT
-    # the later half of each power-down interval, ambient on in one of them
-    idd = []
-    idd_digital = []
-    for start, end in zip(pd_rises, pd_falls):
-        middle = 0.5 * (start + end)
-        idd.append(-wake.mean_between(time, run.vector("i(vsupply)"), middle, end))
-        idd_digital.append(-wake.mean_between(time, run.vector("i(vdsupply)"), middle, end))
-    lines.append(figure("idd_pd_ua", max(idd) * 1e6))
-    lines.append(figure("idd_pd_dvdd_ua", max(idd_digital) * 1e6))
+    # the later half of the power-down interval
+    if pd_rises.size:
+        middle = 0.5 * (pd_rises[0] + pd_falls[0])
+        idd = -wake.mean_between(time, run.vector("i(vsupply)"), middle, pd_falls[0])
+        idd_digital = -wake.mean_between(time, run.vector("i(vdsupply)"), middle, pd_falls[0])
+        lines.append(figure("idd_pd_ua", idd * 1e6))
+        lines.append(figure("idd_pd_dvdd_ua", idd_digital * 1e6))
     return lines
 
 
-BENCHES = {"ac": post_ac, "noise": post_noise, "eye": post_eye, "loops": post_loops, "wake": post_wake}
+BENCHES = {"ac": post_ac, "noise": post_noise, "eye": post_eye, "offset": post_offset, "loops": post_loops,
+           "wake": post_wake}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.post", description="figures of one signoff bench")
-    parser.add_argument("bench", choices=["ac", "noise", "eye", "startup", "loops", "wake"])
+    parser.add_argument("bench", choices=["ac", "noise", "eye", "offset", "startup", "loops", "wake"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder, $SIGNOFF_DIR by default")
     parser.add_argument("--step-start-us", type=float)
     args = parser.parse_args(argv)

@@ -103,3 +103,15 @@ def test_start_from_creation_time_or_command_file(tmp_path):
     seconds, waited = ci_times.log_seconds(log)
     assert seconds == pytest.approx(42, abs=0.01)
     assert waited == (start is None)
+
+
+@pytest.mark.parametrize("first, second", [(700, 90), (90, 700)])
+def test_slowest_run_is_named(tmp_path, no_birth, capsys, first, second):
+    run = tmp_path / "crossings"
+    finished_run(run, 900)
+    bench_run(run / "spec" / "loops" / "slow_rclow_ctcode_0.0_iamb_2e-05", 0, first)
+    bench_run(run / "spec" / "loops" / "slow_rclow_ctcode_1.0_iamb_2e-05", 0, second)
+    ci_times.main([str(run)])
+    text = capsys.readouterr().out
+    code = 0 if first > second else 1
+    assert f"slowest run: loops slow_rclow_ctcode_{code}.0_iamb_2e-05, 11 min 40 s" in text

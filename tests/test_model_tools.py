@@ -37,3 +37,9 @@ def test_prbs15_table_lists_failures():
     assert lines[2].startswith("| tt | 10 kHz to 10 MHz | 2, 2 | 12.5% | 0 | 4.10 |")
     assert "172.8 nApp" in lines[2]
     assert lines[4] == "| slow | failed: signoff sim failed | | | | | | | | | |"
+
+
+def test_photodiode_shot_noise_of_the_ambient():
+    # 2qI at 20 uA: 2.53 pA per root hertz
+    assert prbs15.photodiode_shot_density() == pytest.approx(6.4087e-24, rel=1e-4)
+    assert prbs15.photodiode_shot_density(40e-6) == pytest.approx(2 * prbs15.photodiode_shot_density())

@@ -7,7 +7,7 @@ import numpy as np
 from conftest import ROOT, run_ngspice
 from test_ac import rlc
 from test_noise import write_noise_case
-from test_wake import known_case, write_case
+from test_wake import PD, known_case, pulse, write_case
 
 
 def test_plots_are_written(tmp_path):
@@ -25,10 +25,10 @@ def test_plots_are_written(tmp_path):
     shutil.copy(ROOT / "benches" / "prbs7.inc", eye_run / "prbs7.inc")
     run_ngspice("eye_twopole.sp", eye_run)
 
-    wake_run = spec / "wake" / "tt"
+    wake_run = spec / "wake" / "tt_wakecase_1.0"
     wake_run.mkdir(parents=True)
-    vod, ready, _ = known_case((20e-6, 40e-6, 60e-6), (340e-6,) * 3)
-    write_case(wake_run, vod, ready)
+    vod, ready, _ = known_case(PD[1], 40e-6, 340e-6)
+    write_case(wake_run, vod, ready, pulse(*PD))
 
     for corner in ("tt", "slow", "fast"):
         noise_run = spec / "noise" / corner

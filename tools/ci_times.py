@@ -139,6 +139,8 @@ def bench_lines(found):
     names = list(dict.fromkeys(corner for _, corner, _, _, _ in found))
     lines += ["", *table(["bench", *names], [[bench, *(f"{corners[bench, corner]:.0f}" if (bench, corner) in corners else "-"
                                                        for corner in names)] for bench in benches])]
+    slowest = max(found, key=lambda run: run[3])
+    lines += ["", f"slowest run: {slowest[0]} {slowest[2]}, {minutes(slowest[3])}"]
     if any(waited for *_, waited in found):
         lines += ["", "The file system keeps no creation times, so run seconds include any wait for a free core."]
     return lines

@@ -134,6 +134,8 @@ def plot_noise(spec, out):
 
 CORNERS = ("tt", "slow", "fast")
 AMBIENT = "2e-05"
+# the wake-up after a power-down in which the ambient rose
+WAKE_CASE = "1.0"
 
 
 def main():
@@ -145,7 +147,7 @@ def main():
     plot_ac(args.spec / "ac" / f"tt_iamb_{AMBIENT}", args.out)
     plot_ac_corners(args.spec, args.out, AMBIENT)
     plot_eye(args.spec / "eye" / "tt", args.out)
-    plot_wake(args.spec / "wake" / "tt", args.out)
+    plot_wake(args.spec / "wake" / f"tt_wakecase_{WAKE_CASE}", args.out)
     plot_noise(args.spec, args.out)
     return 0
 

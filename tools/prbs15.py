@@ -15,7 +15,7 @@ from measure.errors import MeasureError  # noqa: E402
 from measure.prbs import BIT_RATE  # noqa: E402
 from measure.rawfile import RawFileError, read_plot  # noqa: E402
 from model import bench, corners, eyes, spice  # noqa: E402
-from model.fit import FitError  # noqa: E402
+from model.fit import CHARGE, FitError  # noqa: E402
 from model.spice import SimulationError  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
@@ -41,6 +41,11 @@ def noise_lines(code, vdd):
         "write eye_noise.raw inoise_spectrum onoise_spectrum"])
 
 
+def photodiode_shot_density(ambient=bench.NOISE_AMBIENT):
+    """Shot noise of the ambient photocurrent, A^2/Hz; it enters beside the signal current."""
+    return 2 * CHARGE * ambient
+
+
 def model_eyes(corner, parameters, code, fled, folder, bands=BANDS, seed=SEED, bits=None, settle=SETTLE_BITS):
     """Model transients of one pattern at one code, clean and with the noise of each band; the eye statistics of each band."""
     folder = Path(folder)
@@ -52,7 +57,7 @@ def model_eyes(corner, parameters, code, fled, folder, bands=BANDS, seed=SEED, b
         PARAMETERS=card, OSDI=spice.OSDI, RUNS=noise_lines(code, corner.vdd)), template="model.sp")
     spice.run(deck, folder)
     spectrum = read_plot(folder / "eye_noise.raw")
-    density = spectrum.vector("inoise_spectrum") ** 2
+    density = spectrum.vector("inoise_spectrum") ** 2 + photodiode_shot_density()
 
     if bits is None:
         pattern = eyes.prbs15()
@@ -179,12 +184,15 @@ def summary(results, names):
         return "No corner ran to the end."
     with_errors = [name for name in found if results[name]["spec"]["bit_errors"] > 0]
     amplitudes = [AMPLITUDE * results[name]["spec"]["amplitude_factor"] * 1e9 for name in found]
+    whole = [AMPLITUDE * results[name]["whole"]["amplitude_factor"] * 1e9 for name in found]
     clean = [results[name]["spec"]["clean_opening_pct"] for name in found]
     listed = ", ".join(with_errors[:-1]) + " and " + with_errors[-1] if len(with_errors) > 1 else "".join(with_errors)
     errors = f"the model makes bit errors at {listed}" if with_errors else "the model makes no bit error at any corner"
-    return (f"With the specification's noise band {errors}, and it needs {min(amplitudes):.0f} to {max(amplitudes):.0f} nApp "
-            f"for a bit error ratio of 1e-12 against the 86.4 nApp of the specification. Without noise the eye is "
-            f"{min(clean):.0f} to {max(clean):.0f}% open.")
+    return (f"With the specification's noise band {errors}. The channel's sensitivity, the input amplitude for a bit "
+            f"error ratio of 1e-12 with the photodiode's shot noise at 20 uA of ambient, is {min(amplitudes):.0f} to "
+            f"{max(amplitudes):.0f} nApp over the corners with the noise of the specification's band, and "
+            f"{min(whole):.0f} to {max(whole):.0f} nApp with the noise of the whole output band, against the 86.4 nApp of "
+            f"the specification. Without noise the eye is {min(clean):.0f} to {max(clean):.0f}% open.")
 
 
 def document(results, failures, stamp, names):
@@ -200,7 +208,7 @@ The channel model runs a 28 Mb/s PRBS15 pattern (x^15 + x^14 + 1, 32767 bits) of
 ## Method
 
 - The pattern follows {SETTLE_BITS} bits of its own end, so the servo has settled, and the eye is taken over one whole period. The opening and the bit errors are those of the eye bench's measurement (`measure/eye.py`): the worst inner opening over the period at the best latency and phase, as a share of the distance between the mean levels. A negative opening means the eye is closed.
-- The noise is the model's own input-referred noise from `.noise` at 20 uA of ambient light, referred to the photocurrent. A seeded inverse FFT (seed {SEED}) turns it into a Gaussian current with that density inside the band, which a PWL source of {NOISE_STEP * 1e9:g} ns steps injects beside the photocurrent. The input noise column is its rms value.
+- The noise is the model's own input-referred noise from `.noise` at 20 uA of ambient light, referred to the photocurrent, plus the shot noise of that ambient current (2qI, {photodiode_shot_density() ** 0.5 * 1e12:.2f} pA per root hertz), which the noise row leaves out because it belongs to the light. A seeded inverse FFT (seed {SEED}) turns it into a Gaussian current with that density inside the band, which a PWL source of {NOISE_STEP * 1e9:g} ns steps injects beside the photocurrent. The input noise column is its rms value.
 - Each corner also runs without noise. The noise sigma is the difference of the noisy and clean runs at the sampling instants.
 - Q is the distance of the mean levels over the sum of their standard deviations in the noisy run, and the bit error ratio beside it is erfc(Q / sqrt 2) / 2.
 - The amplitude for a bit error ratio of 1e-12 is the input amplitude at which the clean eye's worst-case half opening equals {eyes.q_for_ber():.2f} noise sigmas. It takes the worst pattern of the period for every bit, so it is a little above the amplitude that a Gaussian count of errors would give.

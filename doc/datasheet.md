@@ -104,7 +104,7 @@ From the CI run of 2026-12-22 at 20:49 UTC (commit 2caab7d). Min and max are tak
 
 <!-- end of characteristics -->
 
-The figures marked extracted layout were simulated with the drawn core extracted by Magic (capacitance only) and the bias, servo, sequencer and top-level wiring as schematics. Model figures come from the Verilog-A model with parameters taken from block runs at the same corner.
+The figures marked extracted were simulated with the drawn core, bias cell and servo extracted by Magic (capacitance only), the sequencer as the flow's gate-level netlist on the kit's standard-cell transistors in the benches where its state moves, and the wiring between the blocks ideal. Model figures come from the Verilog-A model with parameters taken from block runs at the same corner.
 
 ## Typical curves
 
@@ -122,7 +122,7 @@ The curves come from the same runs as the table above, the PRBS15 eyes and the t
 
 ![Bandwidth and eye of the model over the LED pole](plots/trim_sweep.png)
 
-![Wake-up at typical after reset and after two power-downs](plots/wake.png)
+![Wake-up at typical after a power-down in which the ambient rose from 0 to 20 uA](plots/wake.png)
 
 ![Drawn core](plots/core_layout.png)
 
