@@ -22,23 +22,26 @@ unit:
 	python3 -m pytest -q tests
 
 # The configurations run side by side, each into its own log, which are printed
-# in turn once all have ended; the target fails if any run failed. Each run takes
-# all 8 cores. signoff/iritia.toml runs longest, with its wake runs queued last and
-# its faults after all its rows, so the others run at a lower priority and take the
-# cores it leaves idle instead of slowing it down.
+# in turn once all have ended, with the time each took; the target fails if any
+# run failed. Each run takes all the cores. signoff/iritia.toml runs longest, so
+# the others run at a slightly lower priority. At nice 10 a crossing run beside
+# it got a tenth of a core and timed out on a slower machine; at nice 5 it gets
+# about a quarter.
 LONGEST := signoff/iritia.toml
 test: unit layout
 	@echo "open items (signoff/pending):"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "(none)"; fi
 	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); priority=10; \
+	  name=$$(basename $$config .toml); priority=5; \
 	  if [ $$config = $(LONGEST) ]; then priority=0; fi; \
 	  (nice -n $$priority signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status) & \
 	done; wait
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); cat build/logs/$$name.log; \
 	  test "$$(cat build/logs/$$name.status)" = 0 || status=1; \
-	done; exit $$status
+	done; \
+	python3 tools/ci_times.py $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config)))) || status=1; \
+	exit $$status
 
 layout:
 	python3 layout/iritia_core.py build/gds/iritia_core.gds

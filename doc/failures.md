@@ -83,6 +83,9 @@ Each entry is a case where a block or bench did not work, with its cause and the
   The stand-in's figures agree with the gate-level ones within the spread that the trim printout shows from run to run (its zero error read 0.953, 1.007 or 1.0083% at tt with either netlist), except psrr. That figure is the peak of a small differential residue at 13.3 MHz and moves with the path by which ngspice reaches the operating point: the gate-level deck of that run, run again in ngspice with reltol 1e-6, gave 1.2858 nA/mV, and a stand-in with the netlist's own output buffers gave 1.0995 at the default tolerance and 1.2021 at the tight one. It is known to about 0.2 nA/mV against its 2.5 nA/mV limit, and its bench keeps the gate-level netlist, which costs about 90 s of CPU a CI run. The mismatch samples of the offset row were run with the stand-in only (3 s each).
 
   Each configuration runs on all 8 cores, so the three side by side held up to 24 simulations on 8 cores. Over the whole CI run these benches came to about 9,700 s of CPU in signoff/iritia.toml and 2,900 s in the crossings, and come to about 3,800 and 1,300 s with the stand-in; the flow, the logic bench, the extractions and LVS are not counted. The wake runs stay the longest (650 s at tt) and signoff queues them after every other row of signoff/iritia.toml, and the planted faults run after all rows. `make test` now starts the core and crossing configurations at a lower priority, so that they take the cores that signoff/iritia.toml leaves idle. The CI time is estimated at 19 to 23 minutes from these figures: about 4 minutes for the 1,700 s of CPU queued ahead of the wake runs on 8 cores, 11 to 13 minutes for the wake runs themselves, 3 to 4 minutes for the faults (two rounds of the model bench on 2 cores and a fresh extraction), and 1 to 2 minutes of unit tests and drawing first. Counted the same way, the gate-level benches came to about 13,000 s of CPU, 27 minutes on 8 cores, against the 32 and 40 minutes that CI took, so the estimate may run a few minutes short. No whole CI run was made to check it.
+- **Loops runs that timed out on a slower, busier machine.** A clean-clone CI run on another 8-core machine left 4 of the 13 crossing loops runs unfinished after signoff's 30 minutes. Each run solves 96 operating points, because ngspice solves the operating point again for every ac command (six a code), and each of those failed its direct Newton iteration before dynamic gmin stepping converged. The bench now skips the direct iteration and solves with KLU (`.option klu noopiter`): the sixteen codes at fast_cold took 3 min 30 s against 6 min 38 s, with pm_diff 47.91 against 47.87 degrees, the difference of the solver's pivoting (`signoff sim signoff/crossings.toml loops --corner fast_cold -j 1`, 2026-12-23 00:16 and 00:26 UTC, load 3 to 6 on 8 cores, extraction included). The crossing rows run the bench once for each CT code and its four RT codes (`ctcode`), about 1 min a run, and the locked rows of signoff/iritia.toml keep the sixteen codes in one run.
+- **Wake runs of 11 minutes and more a corner.** The bench held three wake-ups in one transient of 2330 us, most of its steps at the clock edges, where the flip-flops need 0.1 ns breakpoints. It now holds one wake-up a run (`wakecase`), so the three run side by side: the first power-up from a dead supply, and the two power-downs from the operating point under reset, which is the settled channel. pd falls at the same phase of the clock as before, which the wake-up time depends on by up to a period: the ambient-rise case gave 538.55 us at tt against 538.5 us in the single run, and the power-down current 0.0385 uA against 0.0389 uA. With pd falling 20.1 us after a rising edge instead, the ambient-fall case gave 529.2 us at tt. Run times at tt were 4 min 25 s, 7 min 16 s and 6 min 50 s for the three cases, and 7 min 14 s for the ambient-rise case at slow (`signoff sim signoff/iritia.toml wake --at wakecase=N -j 1`, 2026-12-23 00:23 to 00:47 UTC, load 4 to 6).
+- **Offset runs spend most of their time reading the netlist.** One mismatch sample took about 15 s, of which the two trim operating points, the trim's AC point and the 50 us transient were 6 s (ngspice's own timers, tt, 2026-12-23 00:50 UTC); the rest is reading the kit's models and the extracted blocks, which every run does. Skipping the direct Newton iteration saves about 3 s a run. The 186 runs are the locked row's 30 samples at three corners and two ambient values.
 - **The lead across RF1 drawn at 4.8 um after it was set to 4.85 um.** A `signoff sim` run took the core's extraction from a drawing made before the change, because `make layout` had not been run since. CI draws the core from the sources and was not affected. `make sim` now draws the core first.
 - **No lead size gives both thin margins room.** At the highest-boost code (RT 3, CT 1) the differential loop has its least phase margin, and the trim chooses the same code at ff, 85 C, 1.7 V with high passives, where the eye is thinnest. On the extracted core with the lead across RF1 at 4.8 um (decks from `signoff sim` with the sequencer's outputs tied to their reset levels, the leads' sizes changed in the extracted netlist, run in ngspice), the phase margin at slow with 20 uA and the eye at that crossing were: CF 4.8 um 44.99 degrees and 50.15%; 5.0 um 45.32 and 49.75%; 5.2 um 45.67 and 49.34%; 5.5 um 46.22 and 48.72%; with CF at 4.8 um and the lead across RF2 at 3.2 um 45.23 and 49.73%, at 3.6 um 45.50 and 49.26%. Each tenth of a degree costs about a tenth of a point of eye, since the extra damping slows the same code that sets the eye. The leads stay at 4.85 and 2.8 um, which gave 45.06 degrees at slow (45.10 at tt) and 50.05% in the CI run of 2026-12-22 at 06:24 UTC. More margin on both would need a change to that code's boost, not to the leads; that was not tried.
 - **Operating-point raw file rejected for a repeated name.** ngspice writes the first vector of a plot without a scale twice. The reader now accepts exactly that copy and still rejects any other repeat.
