@@ -24,11 +24,48 @@ xpbp pbp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.
 xpbpc vbp vcp pbp avdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=5 ad=2.088 as=2.088 pd=16.14 ps=16.14
 
 * VCP
-* 210 kOhm at 2.6 uA sets about 0.5 V across the folding sources
-xrcp avdd pcp avss sky130_fd_pr__res_high_po w=0.35 l=233
-* cascode unit at a third of the amplifier cascode density
-xpcp vcp vcp pcp avdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=5 ad=2.088 as=2.088 pd=16.14 ps=16.14
-* half a tail unit; no cascode here because vcp sits near 0.2 V at the slow corner
+* One diode of 36 cascode fingers in series at 2.5 uA. Their short-channel threshold
+* follows the amplifier cascodes' over process and temperature, so the folding nodes
+* sit 0.37 to 0.52 V under avdd with no resistor corner in it. A 210 kOhm poly drop
+* here left the cascodes 49 mV above saturation with high passives and the sources
+* 87 mV with low passives, both at 1.7 V.
+xpcp1 pcp1 vcp avdd avdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xpcp2 pcp2 vcp pcp1 avdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xpcp3 pcp3 vcp pcp2 avdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xpcp4 pcp4 vcp pcp3 avdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xpcp5 pcp5 vcp pcp4 avdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xpcp6 pcp6 vcp pcp5 avdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xpcp7 pcp7 vcp pcp6 avdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xpcp8 pcp8 vcp pcp7 avdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xpcp9 pcp9 vcp pcp8 avdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xpcp10 pcp10 vcp pcp9 avdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xpcp11 pcp11 vcp pcp10 avdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xpcp12 pcp12 vcp pcp11 avdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xpcp13 pcp13 vcp pcp12 avdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xpcp14 pcp14 vcp pcp13 avdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xpcp15 pcp15 vcp pcp14 avdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xpcp16 pcp16 vcp pcp15 avdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xpcp17 pcp17 vcp pcp16 avdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xpcp18 pcp18 vcp pcp17 avdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xpcp19 pcp19 vcp pcp18 avdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xpcp20 pcp20 vcp pcp19 avdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xpcp21 pcp21 vcp pcp20 avdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xpcp22 pcp22 vcp pcp21 avdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xpcp23 pcp23 vcp pcp22 avdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xpcp24 pcp24 vcp pcp23 avdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xpcp25 pcp25 vcp pcp24 avdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xpcp26 pcp26 vcp pcp25 avdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xpcp27 pcp27 vcp pcp26 avdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xpcp28 pcp28 vcp pcp27 avdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xpcp29 pcp29 vcp pcp28 avdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xpcp30 pcp30 vcp pcp29 avdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xpcp31 pcp31 vcp pcp30 avdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xpcp32 pcp32 vcp pcp31 avdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xpcp33 pcp33 vcp pcp32 avdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xpcp34 pcp34 vcp pcp33 avdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xpcp35 pcp35 vcp pcp34 avdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xpcp36 vcp vcp pcp35 avdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+* half a tail unit; no cascode here because vcp sits near 0.27 V at the slow corner
 xncp vcp vbn avss avss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * VCN

@@ -4,7 +4,8 @@ import sys
 import gdstk
 
 from layout import kit
-from layout.stacks import chain, draw, finger, row
+from layout.rows import FingerRow
+from layout.stacks import Row, chain, draw, finger, row
 
 SCHEMATIC = os.path.join(kit.ROOT, "cells", "iritia_bias.spice")
 PORTS = ("iref", "vbn", "vbp", "vcn", "vcp", "ibs", "bias_on")
@@ -29,6 +30,15 @@ def bias_cell():
         strips = [drain if k % 2 == 0 else source for k in range(count + 1)]
         return row(kind, *finger(sizes[name]), strips, [gate] * count, body)
 
+    def series(names, top, gate, bottom, body, kind):
+        """Equal one-finger devices in series in one row. Only the end strips are
+        wired; the inner ones join their neighbours through the diffusion. The gate
+        contacts alternate above and below, so the body strip needs a band too."""
+        assert len({finger(sizes[name]) for name in names}) == 1
+        strips = [top] + [None] * (len(names) - 1) + [bottom]
+        return Row(FingerRow(kind, *finger(sizes[names[0]]), strips, [gate] * len(names), body, [[top], [bottom]],
+                             top=[gate], bottom=[gate]))
+
     # NMOS MIRROR
     # The tail-unit reference beside its vbp copy on one source, the vcp and servo
     # legs in the rows either side, each at the schematic's finger width.
@@ -45,12 +55,13 @@ def bias_cell():
 
     # PMOS
     # vbp's diode beside its vcn copy on one source, then the cascode and the vcp diode
+    stack = sorted((name for name in sizes if name.startswith("xpcp")), key=lambda name: int(name[4:]))
     pmos = [
         single("xpdvbp", "vbp", "bias_on", "avdd", "avdd", "p"),
         single("xinvp", "bias_off", "bias_on", "avdd", "avdd", "p"),
         *pair("xpbp", "xpcn", "pbp", "vcn", "vbp", "avdd", "p"),
         folded("xpbpc", "vbp", "vcp", "pbp", "avdd", "p"),
-        folded("xpcp", "vcp", "vcp", "pcp", "avdd", "p"),
+        series(stack, "avdd", "vcp", "vcp", "avdd", "p"),
     ]
 
     # SWITCHES AND VCN
@@ -63,14 +74,13 @@ def bias_cell():
 
     # RESISTORS
     divider = [chain(sizes["xrbot"], "vrefb", "vref", SEGMENT), chain(sizes["xrtop"], "vref", "avdd", SEGMENT)]
-    supply = [chain(sizes["xrcp"], "avdd", "pcp", SEGMENT)]
     switches.append(chain(sizes["xrfilt"], "iref", "vbn", SEGMENT))
 
     drawn = {"xncp", "xnref", "xnbp", "xnbs", "xnrefc", "xnbpc", "xnbsc", "xpdvbp", "xinvp", "xpbp", "xpcn",
-             "xpbpc", "xpcp", "xinvn", "xpdvbn", "xswref", "xncn", "xrfilt", "xrbot", "xrtop", "xrcp"}
+             "xpbpc", *stack, "xinvn", "xpdvbn", "xswref", "xncn", "xrfilt", "xrbot", "xrtop"}
     assert drawn == set(sizes), sorted(set(sizes) ^ drawn)
 
-    outline = draw(cell, [divider, switches, mirror + cascodes, supply + pmos], PORTS)
+    outline = draw(cell, [divider, switches, mirror + cascodes, pmos], PORTS)
     return cell, outline
 
 
