@@ -1,9 +1,9 @@
 .subckt iritia_bias iref vbn vbp vcn vcp ibs bias_on avdd avss
 
 * INPUT COMMON-MODE REPLICA
-* 1 uA divider at 0.535 avdd, the input common mode 40 mV under the outputs
-xrtop avdd vref avss sky130_fd_pr__res_high_po w=0.35 l=856
-xrbot vref vrefb avss sky130_fd_pr__res_high_po w=0.35 l=984
+* 0.9 uA divider at 0.535 avdd, the input common mode 40 mV under the outputs
+xrtop avdd vref avss sky130_fd_pr__res_high_po w=0.35 l=941.6
+xrbot vref vrefb avss sky130_fd_pr__res_high_po w=0.35 l=1082.4
 * opens the divider in power-down, a few hundred Ohm under 1 MOhm
 xswref vrefb bias_on avss avss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -72,13 +72,19 @@ xrmird mirsd avss avss sky130_fd_pr__res_high_po w=0.35 l=1204
 xrmiro mirso avss avss sky130_fd_pr__res_high_po w=0.35 l=1204
 
 * CASCODE BIAS
-* Replica of the folding branch: 0.25 uA through 1.6 MOhm sets the folding
-* nodes 0.4 V under avdd at every corner.
-xrrep avdd rep avss sky130_fd_pr__res_high_po w=0.35 l=1605
+* Replica of the folding branch: a quarter of the tail through 1.3 MOhm sets the
+* folding nodes 0.34 to 0.52 V under avdd and each cascode near a seventh of the tail.
+* With 1.6 MOhm the stack of fold, cascode and degenerated mirror left the cascodes
+* 35 mV above saturation at ff, 85 C, 1.7 V with high passives.
+xrrep avdd rep avss sky130_fd_pr__res_high_po w=0.35 l=1300
 * same size as the cascodes
 xmrep vcp vcp rep avdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 nf=2 ad=2.32 as=4.64 pd=18.3 ps=36.6
-* quarter of the tail
-xmrepsink vcp vbn avss avss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Four tail units in series for a quarter of the tail. A single 2/4 um device sits in
+* another model bin and gave 19 to 22% instead of 25%.
+xmrepsink vcp vbn repsink1 avss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmrepsink2 repsink1 vbn repsink2 avss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmrepsink3 repsink2 vbn repsink3 avss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmrepsink4 repsink3 vbn avss avss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * OUTPUT STAGE
 * NMOS common source with a PMOS source load. Above the amplifier's unity gain the

@@ -4,8 +4,7 @@ import sys
 import gdstk
 
 from layout import kit
-from layout.rows import FingerRow
-from layout.stacks import Row, chain, draw, finger, row
+from layout.stacks import chain, draw, finger, instances, row, series
 
 SCHEMATIC = os.path.join(kit.ROOT, "cells", "iritia_bias.spice")
 PORTS = ("iref", "vbn", "vbp", "vcn", "vcp", "ibs", "bias_on")
@@ -14,7 +13,7 @@ SEGMENT = 28.0            # target length of a resistor segment
 
 def bias_cell():
     cell = gdstk.Cell("iritia_bias")
-    sizes = kit.schematic_sizes(SCHEMATIC)
+    sizes = instances(SCHEMATIC)
 
     def single(name, drain, gate, source, body, kind="n"):
         return row(kind, *finger(sizes[name]), [drain, source], [gate], body)
@@ -29,15 +28,6 @@ def bias_cell():
         count = int(sizes[name]["nf"])
         strips = [drain if k % 2 == 0 else source for k in range(count + 1)]
         return row(kind, *finger(sizes[name]), strips, [gate] * count, body)
-
-    def series(names, top, gate, bottom, body, kind):
-        """Equal one-finger devices in series in one row. Only the end strips are
-        wired; the inner ones join their neighbours through the diffusion. The gate
-        contacts alternate above and below, so the body strip needs a band too."""
-        assert len({finger(sizes[name]) for name in names}) == 1
-        strips = [top] + [None] * (len(names) - 1) + [bottom]
-        return Row(FingerRow(kind, *finger(sizes[names[0]]), strips, [gate] * len(names), body, [[top], [bottom]],
-                             top=[gate], bottom=[gate]))
 
     # NMOS MIRROR
     # The tail-unit reference beside its vbp copy on one source, the vcp and servo
@@ -61,7 +51,7 @@ def bias_cell():
         single("xinvp", "bias_off", "bias_on", "avdd", "avdd", "p"),
         *pair("xpbp", "xpcn", "pbp", "vcn", "vbp", "avdd", "p"),
         folded("xpbpc", "vbp", "vcp", "pbp", "avdd", "p"),
-        series(stack, "avdd", "vcp", "vcp", "avdd", "p"),
+        series([sizes[name] for name in stack], "avdd", "vcp", "vcp", "avdd"),
     ]
 
     # SWITCHES AND VCN

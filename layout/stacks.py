@@ -217,6 +217,20 @@ def folded(size, drain, gate, source, body):
     return row(KINDS[size["model"]], *finger(size), strips, [gate] * count, body)
 
 
+def series(sizes, top, gate, bottom, body):
+    """Equal one-finger devices in series in one row, top strip first. Only the end
+    strips are wired; the inner ones join their neighbours through the diffusion.
+    Short fingers alternate their gate contacts above and below, and then a body
+    strip needs a band too."""
+    assert len({(finger(size), size["model"]) for size in sizes}) == 1
+    w, l = finger(sizes[0])
+    single = l >= 0.26
+    strips = [top] + [None] * (len(sizes) - 1) + [bottom]
+    bands = [[net] for net in (top, bottom) if net != body or not single]
+    return Row(FingerRow(KINDS[sizes[0]["model"]], w, l, strips, [gate] * len(sizes), body, bands, top=[gate],
+                         bottom=() if single else [gate], top_contacts=single))
+
+
 def chain(size, start, end, segment):
     """A resistor in segments of equal length near segment, each a whole number of 10 nm."""
     length = size["l"]
