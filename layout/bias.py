@@ -4,7 +4,7 @@ import sys
 import gdstk
 
 from layout import kit
-from layout.stacks import chain, draw, finger, row
+from layout.stacks import chain, draw, finger, instances, row, series
 
 SCHEMATIC = os.path.join(kit.ROOT, "cells", "iritia_bias.spice")
 PORTS = ("iref", "vbn", "vbp", "vcn", "vcp", "ibs", "bias_on")
@@ -13,7 +13,7 @@ SEGMENT = 28.0            # target length of a resistor segment
 
 def bias_cell():
     cell = gdstk.Cell("iritia_bias")
-    sizes = kit.schematic_sizes(SCHEMATIC)
+    sizes = instances(SCHEMATIC)
 
     def single(name, drain, gate, source, body, kind="n"):
         return row(kind, *finger(sizes[name]), [drain, source], [gate], body)
@@ -45,12 +45,13 @@ def bias_cell():
 
     # PMOS
     # vbp's diode beside its vcn copy on one source, then the cascode and the vcp diode
+    stack = sorted((name for name in sizes if name.startswith("xpcp")), key=lambda name: int(name[4:]))
     pmos = [
         single("xpdvbp", "vbp", "bias_on", "avdd", "avdd", "p"),
         single("xinvp", "bias_off", "bias_on", "avdd", "avdd", "p"),
         *pair("xpbp", "xpcn", "pbp", "vcn", "vbp", "avdd", "p"),
         folded("xpbpc", "vbp", "vcp", "pbp", "avdd", "p"),
-        folded("xpcp", "vcp", "vcp", "pcp", "avdd", "p"),
+        series([sizes[name] for name in stack], "avdd", "vcp", "vcp", "avdd"),
     ]
 
     # SWITCHES AND VCN
@@ -63,14 +64,13 @@ def bias_cell():
 
     # RESISTORS
     divider = [chain(sizes["xrbot"], "vrefb", "vref", SEGMENT), chain(sizes["xrtop"], "vref", "avdd", SEGMENT)]
-    supply = [chain(sizes["xrcp"], "avdd", "pcp", SEGMENT)]
     switches.append(chain(sizes["xrfilt"], "iref", "vbn", SEGMENT))
 
     drawn = {"xncp", "xnref", "xnbp", "xnbs", "xnrefc", "xnbpc", "xnbsc", "xpdvbp", "xinvp", "xpbp", "xpcn",
-             "xpbpc", "xpcp", "xinvn", "xpdvbn", "xswref", "xncn", "xrfilt", "xrbot", "xrtop", "xrcp"}
+             "xpbpc", *stack, "xinvn", "xpdvbn", "xswref", "xncn", "xrfilt", "xrbot", "xrtop"}
     assert drawn == set(sizes), sorted(set(sizes) ^ drawn)
 
-    outline = draw(cell, [divider, switches, mirror + cascodes, supply + pmos], PORTS)
+    outline = draw(cell, [divider, switches, mirror + cascodes, pmos], PORTS)
     return cell, outline
 
 
