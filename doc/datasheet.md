@@ -9,9 +9,9 @@ iritia is a fully differential transimpedance amplifier for visible-light links 
 - Two-bit RT and two-bit CT trim of both T-networks, twelve peaking codes 3.8 to 6.0% apart over a zero span of 1.72
 - 10.5 to 12.4 nA rms input-referred noise from 10 kHz to 10 MHz
 - Ambient light up to 20 uA removed by two alike degenerated sinks, transimpedance flat within 0.01 dB
-- 294 uA from 1.8 V at typical, under 0.5 uA in power-down with the ambient light on
+- 284 uA from 1.8 V at typical, under 0.5 uA in power-down with the ambient light on
 - Dummy input, photodiode return on a filtered supply, 2.4 nA or less of input current per mV of supply ripple
-- Drawn core of 233 x 134 um (OTA, CMFB and both T-networks)
+- Drawn core of 233 x 130 um (OTA, CMFB and both T-networks)
 
 The figures in this list come from the runs named under Electrical characteristics.
 
@@ -30,6 +30,26 @@ The figures in this list come from the runs named under Electrical characteristi
                     vpd               iritia_bias   mirrors iref, stopped by bias_on
                                       iritia_seq    pd, clk, rst_n in; bias_on, hold, fast, ready out
 ```
+
+## Architecture
+
+The OTA is a folded cascode. Its 48 folding-source units and 8 common-mode share units carry the whole of its supply current, which returns through the input pair's tail and, through the cascodes, through the output sinks. The CMFB sets the share units so that the outputs sit at vcm, and its own tails are sized so that the share balances at the CMFB's reference current. The servo, the bias cell and the three dividers draw the rest.
+
+The supply current by block is taken from an operating point of the supply bench's schematic deck at tt (1.8 V, 27 C, no ambient light). The supply bench gives 284.28 uA at tt, 281.57 uA at slow and 286.41 uA at fast on the extracted core, bias cell and servo (`signoff sim` of 2026-12-23 01:20 UTC).
+
+| block | path | current at tt (uA) |
+|---|---|---|
+| reference | iref pin into the bias cell | 5.1 |
+| bias cell | mirrors and cascode references | 12.9 |
+| OTA tail | folding sources, input pair, tail | 210.2 |
+| output sinks | folding sources, cascodes, four sinks a side | 44.0 |
+| output loads | folding sources, cascodes, feedback networks and servo input resistors to the servo's sinks | 2.0 |
+| CMFB | load diodes, sense pairs, two 1.5 uA tails | 2.9 |
+| servo | stages and sink bias | 5.1 |
+| dividers | CMFB vcm 1.00, bias reference 0.98, servo replica 0.26 | 2.2 |
+| total | | 284.4 |
+
+The folding sources carry 244.0 uA and the common-mode share units 12.2 uA, which is the sum of the OTA tail, the output sinks and the output loads.
 
 ## Pins
 

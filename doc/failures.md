@@ -23,6 +23,9 @@ Each entry is a case where a block or bench did not work, with its cause and the
 - **Thin margins at the highest-boost code, attempts.** (1) Less capacitance on the outputs: each 30 fF less a side gave 1.5 degrees and 0.2 points of eye, and turning over the code-0 lead's capacitor, whose bottom plate carries about 12 fF of each output's wiring, 0.7 degree. Too little for a redrawn core, not built. (2) An input pair of 400 um instead of 200 um: its gate capacitance outweighed the higher gm/ID (eye 43.5% on the schematic core). The output resistor at 91 or 128 kOhm traded 1.2 degrees for about 3 eye points either way. (3) About 3 kOhm in series under the RT string, shorted by ct1, so that CT code 1 runs at a boost of 1.9 to 2.1, with C0 taken down and C2 up by the same area so that codes 2 and 3 keep their CT, and code 1's CT 14% smaller so that its zeros stay in the table. With the lead across RF1 grown to 6.5 um as well it gave 50.0 degrees at slow and an eye of 55.4%, but the cold crossing with low passives fell to 6.95 MHz, because the lead also slows the lowest-boost codes of CT 3. Without the larger lead it is the design now: in `signoff sim` runs of 2026-12-22 at 17:40 to 17:47 UTC on the extracted core, pm_diff 46.84 degrees at slow (45.06 before), 48.12 at tt and 49.31 at fast, the eye 58.0% at ff, 85 C, 1.7 V with high passives (50.05%) and 59.7% at ff, 85 C, 1.9 V with high passives (52.3%), and 7.09 MHz at the cold crossing with low passives, as before. The 50 degree aim is not reached: at slow, CT 0 (47.1) and CT 1 (46.8 to 47.3) are now held by the OTA's output pole. A lead across RF1 switched in for codes 0 to 2 would add about 3 degrees at about the same cost in eye points, and was not built. The table's largest step is now 6.0% (CT 2 to CT 1), and its top code sits 2.5% under the pole at ff, 85 C, 1.7 V with high passives. The mid-step cases moved with the table: tt at 5 and 7.5 C, slow at 35 and 37.5 C.
 - **Phase margin of 44.9 degrees at slow once the servo was drawn.** The extracted servo put about 45 fF more on each output: the output lane ran from the pin at the block's left edge across the integrator's capacitors, beside the servo's own output (12 fF) and the fast line (7 fF). With the input resistors first in the servo's stack order the lanes are short and those two couplings are gone, which gave 45.9 degrees. The lead across RF1 then went from 4.85 to 5.3 um, for 46.6 degrees at slow against 7.05 MHz at the cold crossing with low passives and an eye of 54.8% at ff, 85 C, 1.7 V with high passives (`signoff sim` runs of 2026-12-22 at 18:50 UTC on the extracted core, bias and servo).
 
+- **Thin margins at the highest-boost codes, attempt 4: a negative capacitance on the outputs.** The output node carries about 410 fF at slow (Output-node margin). A cross-coupled NMOS pair across the outputs (8/0.5 um, 6.4 uA tails from vbn, a 7 um MIM between its sources) shows about -2 CX on each output for differential signals and took about 100 fF off each side, with three output sinks a side so that the supply stayed near 284 uA. In single-code decks cut from a `signoff sim` loops run on the extracted core, with the pair added to the extracted netlist, the highest-boost codes at ss, -40 C, 1.7 V with low passives went from 46.2 to 52.2 degrees and every code of CT 1 to 3 reached 52 degrees or more, but CT 0 stayed at 47.9 degrees (49.2 with its switches at 4 um). The better-damped loop lost bandwidth where the trim picks the lowest boost: at the cold crossing with low passives `signoff sim` on the schematic gave 6.24 MHz against 6.51 MHz without the pair, and the same deck on the extracted core gave 6.62 MHz against 7.05, under the specification's 7 MHz. The eye at ff, 85 C, 1.7 V with high passives fell from 57.33 to 55.89% on the schematic (`signoff sim` runs of 2026-12-23 00:50 to 00:56 UTC). Not kept. The bandwidth at the lowest-boost codes rests on the loop's peaking above the T-network's pole, so raising the output pole alone trades the phase margin aim against the bandwidth aim.
+- **Eye of 53.74% at ff, 85 C, 1.7 V with high passives after the output sinks were cut to four a side.** With 22 uA instead of 25.8 uA a side the five-finger cascode units ran at a lower current density, so their drop between source and gate and with it their headroom over the outputs fell, and that corner's eye lost 0.87 points against 54.61% (`signoff sim` of 2026-12-23 01:00 UTC on the extracted core). The eye there also moves with the output common mode: CMFB tails of 2.5 uA with the four sinks held the outputs high and gave 49.9%, and 1.0 uA tails gave 54.9% but left the OTA tail under 100 mV at slow. The cascode units now have four fingers, which keeps the density of the five-finger units at 25.8 uA and gives 54.09% (`signoff sim` of 2026-12-23 01:14 UTC). The 0.5 point that remains against the earlier design comes with the weaker common-mode loop of the 1.5 uA CMFB tails.
+
 ## Trim
 
 - **Zeros up to 9% off after CF moved inside the T-network.** The search took the shunt current as the sum of the currents through RF1 and RF2 from their DC values, so the lead capacitors' current was counted as shunt current. The shunt current is now the difference of the currents measured at both ends of the test copy, at the LED pole.
