@@ -26,6 +26,8 @@ write noise_total.raw all
 * transimpedance for the referral at 100 kHz
 save v(outp) v(outn)
 ac dec 20 10k 10meg
-write noise_zt.raw v(outp) v(outn)
+* ambient current beside the sweep, for its shot noise referred the same way
+let ambient_a = 0 * v(outp) + @iambient[dc]
+write noise_zt.raw v(outp) v(outn) ambient_a
 .endc
 .end

@@ -12,6 +12,7 @@ from .rawfile import RawFileError, read_plot
 
 LOOP_KINDS = ("diff", "cm", "servo")
 CONTRIBUTORS = 5
+BUDGET_DEVICES = 8
 
 
 def figure(name, value):
@@ -37,7 +38,10 @@ def post_noise(folder):
     lines = []
     spectrum = read_plot(folder / "noise_spectrum.raw")
     total = read_plot(folder / "noise_total.raw")
-    zt = ac.magnitude_at(*ac.differential(read_plot(folder / "noise_zt.raw")), ac.MID_FREQUENCY, "noise_zt.raw")
+    zt_plot = read_plot(folder / "noise_zt.raw")
+    zt_frequency, zt_response = ac.differential(zt_plot)
+    zt = ac.magnitude_at(zt_frequency, zt_response, ac.MID_FREQUENCY, "noise_zt.raw")
+    cells = noise.read_cells(folder / "cells.spice")
 
     output = noise.band_power(spectrum.scale, spectrum.vector("onoise_spectrum"), noise.BAND, spectrum.path.name)
     lines.append(figure("in_rms_na", np.sqrt(output) / zt * 1e9))
@@ -46,12 +50,61 @@ def post_noise(folder):
         raise MeasureError(f"noise_total.raw: inoise_total has {inoise_total.size} values, expected one")
     lines.append(figure("in_ngspice_na", float(inoise_total[0]) * 1e9))
 
+    # BANDS
+    bands = noise.BANDS
+    band_totals = [noise.band_power(spectrum.scale, spectrum.vector("onoise_spectrum"), band, spectrum.path.name)
+                   for band in bands]
+    for name, power in zip(("in_low_na", "in_high_na"), band_totals):
+        lines.append(figure(name, np.sqrt(power) / zt * 1e9))
+    ambient = np.real(zt_plot.vector("ambient_a"))
+    if ambient.size == 0 or not np.all(ambient == ambient[0]) or not ambient[0] > 0:
+        raise MeasureError("noise_zt.raw: ambient_a is not one positive current")
+    shot = [noise.shot_power(zt_frequency, zt_response, ambient[0], band) for band in (*bands, noise.BAND)]
+    lines.append(figure("shot_rms_na", np.sqrt(shot[-1]) / zt * 1e9))
+
+    # BUDGET
+    blocks, devices = noise.budget(spectrum, cells, bands)
+    summed = sum(blocks.values())
+    for band, part, whole in zip(bands, summed, band_totals):
+        if abs(part - whole) > 0.01 * whole:
+            raise MeasureError(f"{spectrum.path.name}: contributors sum to {part:.4g} V^2 over "
+                               f"{band[0]:g} to {band[1]:g} Hz against a total of {whole:.4g}")
+
+    def nanoamps(power):
+        return np.sqrt(power) / zt * 1e9
+
+    heading = "  ".join(f"{band_name(band):>16}" for band in bands)
+    lines.append("noise budget by block, input-referred nA rms:")
+    lines.append(f"  {heading}  {'whole band':>10}  block")
+    for block, powers in blocks.items():
+        row = "  ".join(f"{nanoamps(power):16.3f}" for power in powers)
+        lines.append(f"  {row}  {nanoamps(powers.sum()):10.3f}  {block}")
+    row = "  ".join(f"{nanoamps(power):16.3f}" for power in summed)
+    lines.append(f"  {row}  {nanoamps(summed.sum()):10.3f}  all devices")
+    row = "  ".join(f"{nanoamps(power):16.3f}" for power in shot[:-1])
+    lines.append(f"  {row}  {nanoamps(shot[-1]):10.3f}  shot noise of {ambient[0] * 1e6:g} uA ambient, not in the sum")
+
+    for index, band in enumerate(bands):
+        lines.append(f"largest noise contributors, input-referred over {band_name(band)}:")
+        ranking = sorted(devices, key=lambda item: item[1][3][index], reverse=True)
+        for key, entry in ranking[:BUDGET_DEVICES]:
+            lines.append(f"  {nanoamps(entry[3][index]):8.3f} nA  {entry[0]:<36} {noise.device_label(key, entry)}")
+
     ranking = noise.contributors(spectrum)
     low, high = noise.BAND
     lines.append(f"largest noise contributors, input-referred over {low / 1e3:g} kHz to {high / 1e6:g} MHz:")
     for name, power in ranking[:CONTRIBUTORS]:
         lines.append(f"  {np.sqrt(power) / zt * 1e9:8.3f} nA  {name}")
     return lines
+
+
+def band_name(band):
+    low, high = band
+    if high < 1e6:
+        return f"{low / 1e3:g} to {high / 1e3:g} kHz"
+    if low < 1e6:
+        return f"{low / 1e3:g} kHz to {high / 1e6:g} MHz"
+    return f"{low / 1e6:g} to {high / 1e6:g} MHz"
 
 
 def post_eye(folder):

@@ -9,6 +9,7 @@ cn outn 0 {tau/rn}
 set num_threads=1
 save v(outp) v(outn)
 ac dec 20 10k 100meg
+let ambient_a = 0 * v(outp) + 1e-6
 write noise_zt.raw
 save all
 noise v(outp,outn) i1 dec 20 1k 100meg 1
