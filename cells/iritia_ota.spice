@@ -62,6 +62,10 @@ xsrcp21 foldp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 
 xsrcp22 foldp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xsrcp23 foldp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xsrcp24 foldp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+* vbp filter, about 6 pF of gate to avdd. The bias cell's noise on vbp moves
+* all 48 units together, and the photodiode and dummy capacitances part at the slow
+* and fast corners turn that common mode into differential noise.
+xcvbp avdd vbp avdd avdd sky130_fd_pr__pfet_01v8 w=180 l=4 nf=18 ad=26.1 as=26.1 pd=198 ps=198
 * common-mode share, about 3 uA per unit at balance
 xcmcn1 foldn cmc avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xcmcn2 foldn cmc avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38

@@ -109,8 +109,8 @@ xmbiasr nref ibs avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.
 * Alike to the P sink, device and degeneration, so the two inputs present the same
 * impedance and the same supply path. Its gate sits at the standing-current level
 * of a replica of the sink, through the same filter as the P sink's gate.
-xmnref nref nref nrefs avss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=14.5 as=14.5 pd=112 ps=112
-xrnref nrefs nrefr avss sky130_fd_pr__res_high_po w=1.41 l=47
+xmnref nref nref nrefs avss sky130_fd_pr__nfet_01v8 w=150 l=1 nf=15 ad=21.75 as=21.75 pd=168 ps=168
+xrnref nrefs nrefr avss sky130_fd_pr__res_high_po w=1.41 l=37.03
 * replica of the sinks' source switches
 xswnref nrefr bias_on avss avss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.45 ps=22.9
 * gate filter held with the P sink's
@@ -119,7 +119,7 @@ xholdrp nref hold nrefh avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1
 xrgaten nrefh gaten avss sky130_fd_pr__res_high_po w=0.35 l=270
 xcgaten gaten avss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xmsnkn snkn gaten snkns avss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=14.5 as=14.5 pd=112 ps=112
-xrsnkn snkns snknr avss sky130_fd_pr__res_high_po w=1.41 l=47
+xrsnkn snkns snknr avss sky130_fd_pr__res_high_po w=1.41 l=55.55
 xswsnkn snknr bias_on avss avss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.45 ps=22.9
 
 * P SINK
@@ -133,7 +133,7 @@ xcgatep gatep avss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xmsnkp snkp gatep snkps avss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=14.5 as=14.5 pd=112 ps=112
 * 11 kOhm, 0.62 V at 50 uA at slow. With more the gate runs into avdd at slow
 * and the source into the input common mode at fast, and the servo lets go.
-xrsnkp snkps snkpr avss sky130_fd_pr__res_high_po w=1.41 l=47
+xrsnkp snkps snkpr avss sky130_fd_pr__res_high_po w=1.41 l=55.55
 * opens the sink in power-down, so the ambient current stays in the photodiode
 xswsnkp snkpr bias_on avss avss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.45 ps=22.9
 

@@ -12,6 +12,7 @@ SOURCE_W, SOURCE_L, SOURCE_UNITS, SHARE_UNITS = 1.4, 1, 24, 4   # units each sid
 CASCODE_W, CASCODE_L, CASCODE_NF, CASCODE_UNITS = 12, 0.15, 5, 3
 SINK_W, SINK_L, SINK_UNITS = 1.6, 8, 5
 ROUT_W, ROUT_L, ROUT_SEGMENTS = 0.35, 120, 5
+FILTER_W, FILTER_L, FILTER_NF = 180, 4, 18            # two rows
 
 
 
@@ -30,6 +31,14 @@ def source_rows():
         rows.append(FingerRow("p", SOURCE_W, SOURCE_L, strips, row_gates, "avdd", [["foldn", "foldp"]],
                               top=["vbp", "cmc"]))
     return rows
+
+
+def filter_rows():
+    """The vbp filter capacitor in two rows as wide as the sources, every strip on avdd."""
+    count = FILTER_NF // 2
+    strips = ["avdd"] * (count + 1)
+    return [FingerRow("p", FILTER_W / FILTER_NF, FILTER_L, strips, ["vbp"] * count, "avdd", [["avdd"]], top=["vbp"])
+            for _ in range(2)]
 
 
 def cascode_rows():
@@ -82,6 +91,7 @@ def ota_cell():
 
     # DEVICES
     upper_sources, lower_sources = source_rows()
+    lower_filter, upper_filter = filter_rows()
     cascode_left, cascode_right = cascode_rows()
     pair = pair_row()
     upper_tail, lower_tail = tail_rows()
@@ -95,8 +105,9 @@ def ota_cell():
     # Five met3 columns a side, outermost first: outputs, inputs, folding node and
     # tail, vcp, then vbp over vcn (left) or cmc over vbn (right).
     cascode_gap = 1.0
-    core_width = max(upper_sources.width, lower_sources.width, 2 * cascode_left.width + cascode_gap, pair.width,
-                     upper_tail.width, lower_tail.width, rout_box[2] - rout_box[0], *(row.width for row in sinks))
+    core_width = max(upper_sources.width, lower_sources.width, lower_filter.width, 2 * cascode_left.width + cascode_gap,
+                     pair.width, upper_tail.width, lower_tail.width, rout_box[2] - rout_box[0],
+                     *(row.width for row in sinks))
     left_x = [COLUMN / 2 + k * COLUMN_PITCH for k in range(5)]
     strap_x = left_x[4] + 0.6
     centre = strap_x + 1.0 + core_width / 2
@@ -108,7 +119,7 @@ def ota_cell():
     stack = [(row, row.lower, row.upper) for row in sinks[::-1]]
     stack.append((rout, rout_box[1], rout_box[3]))
     stack += [(row, row.lower, row.upper) for row in (lower_tail, upper_tail, pair, cascode_left, lower_sources,
-                                                      upper_sources)]
+                                                      upper_sources, lower_filter, upper_filter)]
     y_of, cursor = {}, RAIL + 0.6
     for item, lower, upper in stack:
         if item is cascode_left:
@@ -128,13 +139,14 @@ def ota_cell():
     cascode_right_routes = cascode_right.draw(cell, centre + offset, y_of[cascode_left])
     lower_source_routes = lower_sources.draw(cell, centre, y_of[lower_sources])
     upper_source_routes = upper_sources.draw(cell, centre, y_of[upper_sources])
+    filter_routes = [row.draw(cell, centre, y_of[row]) for row in (lower_filter, upper_filter)]
     source_routes = [upper_source_routes, lower_source_routes]
     tail_routes = [upper_tail_routes, lower_tail_routes]
 
     # SUPPLIES
     rail(cell, 0, width, 0, RAIL)
     rail(cell, 0, width, height - RAIL, height)
-    p_rings = [r["ring"] for r in (upper_source_routes, lower_source_routes)]
+    p_rings = [r["ring"] for r in (upper_source_routes, lower_source_routes, *filter_routes)]
     n_rings = [r["ring"] for r in (pair_routes, *tail_routes, *sink_routes)] + [rout_routes["ring"]]
     for side in (-1, 1):
         cascode = cascode_right_routes if side > 0 else cascode_left_routes
@@ -178,7 +190,7 @@ def ota_cell():
         kit.port(cell, net, "met2", pin[0], pin_y - TRACK / 2, pin[1], pin_y + TRACK / 2)
 
     # BIASES
-    top_pins = [("vbp", bias_x, [r["tracks"][("vbp", "top")] for r in source_routes]),
+    top_pins = [("vbp", bias_x, [r["tracks"][("vbp", "top")] for r in (*source_routes, *filter_routes)]),
                 ("cmc", bias_rx, [r["tracks"][("cmc", "top")] for r in source_routes]),
                 ("vcp", vcp_x, [r["tracks"][("vcp", side)] for r in (cascode_left_routes, cascode_right_routes)
                                 for side in ("top", "bottom")])]

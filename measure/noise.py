@@ -232,9 +232,11 @@ def classify(cell, kind, nets):
         return "dummy devices"
     if "xota_tail" in nets:
         return "OTA input pair" if nets & {"gp", "gn"} else "OTA tail"
+    if nets == {"vbn", "avss"}:
+        return "OTA tail"
     if "cmo" in nets or any(net.startswith("xcmfb_") for net in nets):
         return "CMFB"
-    if nets & folding and nets & {"vbp", "cmc"}:
+    if "vbp" in nets or nets & folding and "cmc" in nets:
         return "folding sources"
     if nets & folding and "vcp" in nets:
         return "cascodes"
