@@ -109,6 +109,9 @@ xmbiasr nref ibs avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.
 * Alike to the P sink, device and degeneration, so the two inputs present the same
 * impedance and the same supply path. Its gate sits at the standing-current level
 * of a replica of the sink, through the same filter as the P sink's gate.
+* The replica is 1.5 sinks over two thirds of the degeneration, so the sinks stand
+* at 0.67 uA of the 1 uA leg. The N sink is barely degenerated there, and its
+* noise at the input goes with its current.
 xmnref nref nref nrefs avss sky130_fd_pr__nfet_01v8 w=150 l=1 nf=15 ad=21.75 as=21.75 pd=168 ps=168
 xrnref nrefs nrefr avss sky130_fd_pr__res_high_po w=1.41 l=37.03
 * replica of the sinks' source switches
@@ -129,10 +132,11 @@ xholdgp out hold outh avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.1
 * 270 kOhm and 20 pF filter the integrator noise above 30 kHz
 xrgatep outh gatep avss sky130_fd_pr__res_high_po w=0.35 l=270
 xcgatep gatep avss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-* moderate inversion at 50 uA keeps 0.2 V of drain headroom at slow
+* moderate inversion keeps drain headroom at 50 uA at slow
 xmsnkp snkp gatep snkps avss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=14.5 as=14.5 pd=112 ps=112
-* 11 kOhm, 0.62 V at 50 uA at slow. With more the gate runs into avdd at slow
-* and the source into the input common mode at fast, and the servo lets go.
+* 13 kOhm sets the sinks' noise floor at 20 uA, about 4kT/R. With much more the
+* gate runs into avdd at 50 uA at slow and the source into the input common mode
+* at fast, and the servo lets go (27 kOhm did).
 xrsnkp snkps snkpr avss sky130_fd_pr__res_high_po w=1.41 l=55.55
 * opens the sink in power-down, so the ambient current stays in the photodiode
 xswsnkp snkpr bias_on avss avss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.45 ps=22.9

@@ -100,14 +100,6 @@ class Subcircuit:
         self.instances = {}
 
 
-class Device:
-    def __init__(self, cell, kind, nets, path):
-        self.cell = cell
-        self.kind = kind
-        self.nets = nets
-        self.path = path
-
-
 def read_cells(path):
     if not path.is_file():
         raise MeasureError(f"{path}: no such netlist, the budget needs the bench's cells")
@@ -159,7 +151,7 @@ def resolve(cells, cell, components, vector):
     subcircuit = cells[cell]
     mapping = {port: port for port in subcircuit.ports}
     prefix = ""
-    for depth, component in enumerate(components):
+    for component in components:
         if component not in subcircuit.instances:
             raise MeasureError(f"{vector}: no instance {component} in {subcircuit.name}")
         nodes, model = subcircuit.instances[component]
@@ -168,12 +160,13 @@ def resolve(cells, cell, components, vector):
             # magic names a net inside a placed subcircuit by its instance, as xota_tail
             subcircuit = cells[model]
             if len(subcircuit.ports) != len(nets):
-                raise MeasureError(f"{vector}: {component} has {len(nets)} nodes against {len(subcircuit.ports)} ports of {model}")
+                raise MeasureError(f"{vector}: {component} has {len(nets)} nodes against "
+                                   f"{len(subcircuit.ports)} ports of {model}")
             mapping = dict(zip(subcircuit.ports, nets))
             prefix = f"{prefix}{component}_"
             continue
         kind = device_kind(model)
-        return cell, kind, signal_nets(kind, nets), ".".join(components[:depth + 1])
+        return cell, kind, signal_nets(kind, nets)
     raise MeasureError(f"{vector}: path ends inside a subcircuit")
 
 
@@ -195,7 +188,7 @@ class Netlist:
         if (cell, start) in self.reach:
             return self.reach[(cell, start)]
         links = {}
-        for name, (nodes, model) in self.cells[cell].instances.items():
+        for nodes, model in self.cells[cell].instances.values():
             kind = device_kind(model)
             if kind in ("cap", "other"):
                 continue
@@ -262,7 +255,7 @@ def locate(netlist, vector):
         return "bench", ("bench", name)
     if len(path) < 4 or path[2] not in CELLS:
         return "input ties and vpd filter", ("channel", ".".join(path[2:3]))
-    cell, kind, nets, instance = resolve(netlist.cells, CELLS[path[2]], path[3:], vector)
+    cell, kind, nets = resolve(netlist.cells, CELLS[path[2]], path[3:], vector)
     named = netlist.named(cell, nets)
     return classify(cell, kind, named), (cell, kind, named)
 
