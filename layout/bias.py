@@ -4,11 +4,20 @@ import sys
 import gdstk
 
 from layout import kit
-from layout.stacks import chain, draw, finger, instances, row, series
+from layout.rows import FingerRow
+from layout.stacks import Row, chain, draw, finger, instances, row, series
 
 SCHEMATIC = os.path.join(kit.ROOT, "cells", "iritia_bias.spice")
 PORTS = ("iref", "vbn", "vbp", "vcn", "vcp", "ibs", "bias_on")
 SEGMENT = 28.0            # target length of a resistor segment
+
+
+def vbn_filter(size):
+    """The vbn filter capacitor: gate fingers on vbn, every strip on avss, which is
+    also its body, so the strips take one avss band to the ring."""
+    count = int(size["nf"])
+    w, l = finger(size)
+    return Row(FingerRow("n", w, l, ["avss"] * (count + 1), ["vbn"] * count, "avss", [["avss"]], top=["vbn"]))
 
 
 def bias_cell():
@@ -60,13 +69,14 @@ def bias_cell():
         single("xpdvbn", "vbn", "bias_off", "avss", "avss"),
         single("xswref", "vrefb", "bias_on", "avss", "avss"),
         single("xncn", "vcn", "vcn", "avss", "avss"),
+        vbn_filter(sizes["xcvbn"]),
     ]
 
     # RESISTORS
     divider = [chain(sizes["xrbot"], "vrefb", "vref", SEGMENT), chain(sizes["xrtop"], "vref", "avdd", SEGMENT)]
     switches.append(chain(sizes["xrfilt"], "iref", "vbn", SEGMENT))
 
-    drawn = {"xncp", "xnref", "xnbp", "xnbs", "xnrefc", "xnbpc", "xnbsc", "xpdvbp", "xinvp", "xpbp", "xpcn",
+    drawn = {"xncp", "xnref", "xnbp", "xnbs", "xcvbn", "xnrefc", "xnbpc", "xnbsc", "xpdvbp", "xinvp", "xpbp", "xpcn",
              "xpbpc", *stack, "xinvn", "xpdvbn", "xswref", "xncn", "xrfilt", "xrbot", "xrtop"}
     assert drawn == set(sizes), sorted(set(sizes) ^ drawn)
 
