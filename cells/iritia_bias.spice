@@ -14,7 +14,8 @@ xnref nref vbn avss avss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.
 xnrefc iref vref nref avss sky130_fd_pr__nfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * no DC current, filters the reference pin into the tail gates
 xrfilt iref vbn avss sky130_fd_pr__res_high_po w=0.35 l=20
-* vbn filter, about 8 pF of gate to avss. The reference's own noise on vbn moves
+* vbn filter, 1200 um2 of NMOS gate to avss (10 pF in strong inversion, less at
+* the reference's moderate inversion). The reference's own noise on vbn moves
 * the OTA tail, the CMFB tails and every bias leg together, and the photodiode and
 * dummy capacitances part at the fast corner and turn that common mode into
 * differential noise (0.12 nA of the row at fast on the schematic).
