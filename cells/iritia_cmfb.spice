@@ -8,18 +8,16 @@ xrbot vcm vcmb avss sky130_fd_pr__res_high_po w=0.35 l=1008
 xswdiv vcmb bias_on avss avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SENSE PAIRS
-* 1.5 uA a pair at under half the input-pair density, so the tails keep their slow-corner headroom
+* 2.5 uA a pair at about half the input-pair density, so the tails keep their slow-corner headroom
 xsensep sense outp taila avss sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xrefa cmc vcm taila avss sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xsensen sense outn tailb avss sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xrefb cmc vcm tailb avss sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * TAILS
-* 1.5 uA each. At balance xdiodec carries one tail's current and sets each share
-* unit to it, which must match the 1.5 uA a unit that the folding sources leave
-* over the OTA tail and the output sinks, otherwise the outputs sit off vcm.
-xtaila taila vbn avss avss sky130_fd_pr__nfet_01v8 w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
-xtailb tailb vbn avss avss sky130_fd_pr__nfet_01v8 w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
+* half a tail unit each, 2.5 uA
+xtaila taila vbn avss avss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtailb tailb vbn avss avss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * LOADS
 * folding-source units; xdiodec drives the four common-mode units a side 1:1

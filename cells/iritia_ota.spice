@@ -77,31 +77,29 @@ xcmcp3 foldp cmc avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 p
 xcmcp4 foldp cmc avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 
 * CASCODES
-* 22 uA a side in three units of four fingers of the bias cascode device. Minimum
-* length and a low density give gm/ID near 16, which puts the folding-node pole near
-* 0.5 GHz. Four fingers a unit keep the current density, and so the cascodes' drop
-* above their outputs at ff, 85 C, 1.7 V with high passives, that five fingers had at
-* 25 uA.
-xcasn1 outn vcp foldn avdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14
-xcasn2 outn vcp foldn avdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14
-xcasn3 outn vcp foldn avdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14
-xcasp1 outp vcp foldp avdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14
-xcasp2 outp vcp foldp avdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14
-xcasp3 outp vcp foldp avdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14
+* 25 uA a side in three units of the bias cascode device. Minimum length and a low
+* density give gm/ID near 16, which puts the folding-node pole near 0.5 GHz.
+xcasn1 outn vcp foldn avdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=5 ad=2.088 as=2.088 pd=16.14 ps=16.14
+xcasn2 outn vcp foldn avdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=5 ad=2.088 as=2.088 pd=16.14 ps=16.14
+xcasn3 outn vcp foldn avdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=5 ad=2.088 as=2.088 pd=16.14 ps=16.14
+xcasp1 outp vcp foldp avdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=5 ad=2.088 as=2.088 pd=16.14 ps=16.14
+xcasp2 outp vcp foldp avdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=5 ad=2.088 as=2.088 pd=16.14 ps=16.14
+xcasp3 outp vcp foldp avdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=5 ad=2.088 as=2.088 pd=16.14 ps=16.14
 
 * OUTPUT SINKS
-* Four units a side, 5.5 uA each at tt. The sink current must exceed the 20 uA
-* ambient plus the servo N sink (0.9 uA at slow), otherwise a saturated input
-* cannot pull its output down and the channel can settle with the servo stuck off.
-* 7.5 um instead of the reference's 8 um gives four units that margin.
-xsnkn1 outn vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=7.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xsnkn2 outn vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=7.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xsnkn3 outn vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=7.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xsnkn4 outn vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=7.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xsnkp1 outp vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=7.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xsnkp2 outp vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=7.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xsnkp3 outp vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=7.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xsnkp4 outp vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=7.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
+* Five 5 uA units a side. The sink current must exceed the 20 uA ambient plus the
+* servo N sink, otherwise a saturated input cannot pull its output down and the
+* channel can settle with the servo stuck off.
+xsnkn1 outn vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xsnkn2 outn vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xsnkn3 outn vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xsnkn4 outn vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xsnkn5 outn vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xsnkp1 outp vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xsnkp2 outp vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xsnkp3 outp vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xsnkp4 outp vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xsnkp5 outp vcn avss avss sky130_fd_pr__nfet_01v8 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * OUTPUT LOAD
 * About 110 kOhm across the outputs lowers the differential output resistance, so

@@ -72,19 +72,17 @@ xrmird mirsd avss avss sky130_fd_pr__res_high_po w=0.35 l=1204
 xrmiro mirso avss avss sky130_fd_pr__res_high_po w=0.35 l=1204
 
 * CASCODE BIAS
-* Replica of the folding branch: a quarter of the tail through 1.3 MOhm sets the
-* folding nodes 0.34 to 0.52 V under avdd and each cascode near a seventh of the tail.
-* With 1.6 MOhm the stack of fold, cascode and degenerated mirror left the cascodes
-* 35 mV above saturation at ff, 85 C, 1.7 V with high passives.
+* Replica of the folding branch: about a fifth of the tail through 1.3 MOhm sets the
+* folding nodes under avdd so that the cascodes keep over 100 mV above saturation at
+* ff, 85 C, 1.7 V with high passives, where 1.6 MOhm left them 35 mV.
 xrrep avdd rep avss sky130_fd_pr__res_high_po w=0.35 l=1300
 * same size as the cascodes
 xmrep vcp vcp rep avdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 nf=2 ad=2.32 as=4.64 pd=18.3 ps=36.6
-* Four tail units in series for a quarter of the tail. A single 2/4 um device sits in
-* another model bin and gave 19 to 22% instead of 25%.
-xmrepsink vcp vbn repsink1 avss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xmrepsink2 repsink1 vbn repsink2 avss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xmrepsink3 repsink2 vbn repsink3 avss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xmrepsink4 repsink3 vbn avss avss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* A quarter of the tail unit's width at its length. It sits in another model bin
+* and carries 19 to 22% of the tail rather than 25%. Four tail units in series for
+* a full quarter slowed the servo's acquisition after power-up at slow by about
+* 240 us with 1.3 MOhm (design failure notes, Servo).
+xmrepsink vcp vbn avss avss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * OUTPUT STAGE
 * NMOS common source with a PMOS source load. Above the amplifier's unity gain the
@@ -115,11 +113,13 @@ xmbiasr nref ibs avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.
 * Alike to the P sink, device and degeneration, so the two inputs present the same
 * impedance and the same supply path. Its gate sits at the standing-current level
 * of a replica of the sink, through the same filter as the P sink's gate.
-* The replica is 1.5 sinks over two thirds of the degeneration, so the sinks stand
-* at 0.67 uA of the 1 uA leg. The N sink is barely degenerated there, and its
-* noise at the input goes with its current.
-xmnref nref nref nrefs avss sky130_fd_pr__nfet_01v8 w=150 l=1 nf=15 ad=21.75 as=21.75 pd=168 ps=168
-xrnref nrefs nrefr avss sky130_fd_pr__res_high_po w=1.41 l=37.03
+* The replica is the sink itself over the same degeneration, so both sinks stand at
+* the 1 uA of the leg. At two thirds of it (a replica of 1.5 sinks over two thirds of
+* the degeneration) the noise at fast fell by 0.14 nA, but the servo acquired so much
+* more slowly at low ambient that ready rose 10 to 54 us before the output settled
+* after the first power-up at slow (design failure notes, Servo).
+xmnref nref nref nrefs avss sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=14.5 as=14.5 pd=112 ps=112
+xrnref nrefs nrefr avss sky130_fd_pr__res_high_po w=1.41 l=55.55
 * replica of the sinks' source switches
 xswnref nrefr bias_on avss avss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.45 ps=22.9
 * gate filter held with the P sink's

@@ -5,14 +5,13 @@ import gdstk
 
 from layout import kit
 from layout.rows import FingerRow, fingers
-from layout.stacks import KINDS, Capacitor, Row, Twin, chain, draw, finger, folded, instances, series, single
+from layout.stacks import KINDS, Capacitor, Row, Twin, chain, draw, finger, folded, instances, single
 
 SCHEMATIC = os.path.join(kit.ROOT, "cells", "iritia_servo.spice")
 PORTS = ("outp", "outn", "snkp", "snkn", "ibs", "bias_on", "hold", "fast")
 SEGMENT = 40.0            # target length of a resistor segment
 FOLD_SEGMENT = 100.0      # the folding resistors in long segments, for fewer end contacts
 PAIR_ROWS = ("ABBAAB", "BAABBA", "BAABBA", "ABBAAB")
-REPLICA_SINK = ("xmrepsink", "xmrepsink2", "xmrepsink3", "xmrepsink4")   # drain first
 
 # LANES
 # The sinks' nets carry current into the channel's inputs, so their lanes lie
@@ -98,7 +97,7 @@ def servo_cell():
     amplifier = [
         mos("xpdstage1", "stage1", "bias_off", "avss", "avss"),
         mos("xmnbias", "vbn", "vbn", "avss", "avss"),
-        series([sizes[name] for name in REPLICA_SINK], "vcp", "vbn", "avss", "avss"),
+        mos("xmrepsink", "vcp", "vbn", "avss", "avss"),
         mos("xmtail", "tail", "vbn", "avss", "avss"),
         *pair_rows(sizes),
         Twin(mos("xmmird", "mirror", "mirror", "mirsd", "avss"), mos("xmmiro", "stage1", "mirror", "mirso", "avss")),
@@ -141,7 +140,7 @@ def servo_cell():
     drawn = {"xcref", "xcint", "xrinp1", "xrinp2", "xrinp3", "xrinn1", "xrinn2", "xrinn3", "xholdpn", "xholdnn",
              "xfastpn", "xfastnn", "xholdgn", "xholdrn", "xinvholdn", "xinvfastn", "xinvbiasn", "xpdstage1",
              "xinvholdp", "xinvfastp", "xinvbiasp", "xholdpp", "xholdnp", "xfastpp", "xfastnp", "xholdgp", "xholdrp",
-             "xmnbias", *REPLICA_SINK, "xmtail", "xmpairn", "xmpairp", "xmmird", "xmmiro", "xmout", "xmcasn", "xmcasp",
+             "xmnbias", "xmrepsink", "xmtail", "xmpairn", "xmpairp", "xmmird", "xmmiro", "xmout", "xmcasn", "xmcasp",
              "xmrep", "xmoutsrc", "xmbias", "xmbiasn", "xmbiasr", "xrmird", "xrmiro", "xrzero", "xrrep", "xrtopn",
              "xrtopp", "xswsnkp", "xswnref", "xswsnkn", "xrsnkp", "xrnref", "xrsnkn", "xmsnkp", "xmnref", "xmsnkn",
              "xrgatep", "xrgaten", "xcgatep", "xcgaten", "xccomp"}

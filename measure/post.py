@@ -127,7 +127,12 @@ def post_offset(folder):
     final = {name: float(plot.vector(name)[-1]) for name in ("v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(avdd)")}
     wrong = offset.state_errors(final["v(inp)"], final["v(inn)"], final["v(avdd)"])
     if wrong:
-        raise MeasureError("offset.raw: the channel ended in a wrong state, " + "; ".join(wrong))
+        # the output offset of a wrong state means nothing; the run fails the row
+        # with the inputs' distance from the working state instead
+        error = offset.state_error_mv(final["v(inp)"], final["v(inn)"], final["v(avdd)"])
+        return ["offset.raw: the channel ended in a wrong state, " + "; ".join(wrong) + "; the figure below is "
+                "the inputs' distance from the working state, not an offset",
+                figure("vod_abs_mv", error)]
     return [figure("vod_abs_mv", abs(final["v(outp)"] - final["v(outn)"]) * 1e3)]
 
 

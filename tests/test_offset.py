@@ -27,12 +27,21 @@ def test_final_offset_of_either_sign(tmp_path, vod_end):
 
 
 def test_servo_stuck_off_fails(tmp_path):
-    # a transient operating point that left the servo off, inp near vpd
+    # a transient operating point that left the servo off, inp near vpd, with an
+    # output offset that would pass the row if it were read
     write_case(tmp_path, 0.1e-3, inp=1.74, inn=0.90)
     run = run_post("offset", tmp_path)
-    assert run.returncode != 0
-    assert "wrong state" in run.stderr
-    assert "vod_abs_mv" not in run.stdout
+    assert run.returncode == 0, run.stderr
+    assert "wrong state" in run.stdout
+    assert figures(run.stdout)["vod_abs_mv"] == pytest.approx(840.0)
+    assert figures(run.stdout)["vod_abs_mv"] > 0.6
+
+
+def test_inputs_together_but_out_of_range_fail(tmp_path):
+    # both inputs pulled up together: outside the window by 0.54 V
+    write_case(tmp_path, 0.1e-3, inp=1.80, inn=1.80)
+    run = run_post("offset", tmp_path)
+    assert figures(run.stdout)["vod_abs_mv"] == pytest.approx(540.0)
 
 
 @pytest.mark.parametrize("inp, inn", [(0.40, 0.90), (0.90, 0.40), (0.90, 0.93), (0.93, 0.90)])

@@ -9,7 +9,7 @@ iritia is a fully differential transimpedance amplifier for visible-light links 
 - Two-bit RT and two-bit CT trim of both T-networks, twelve peaking codes 3.8 to 6.0% apart over a zero span of 1.72
 - 10.5 to 12.4 nA rms input-referred noise from 10 kHz to 10 MHz
 - Ambient light up to 20 uA removed by two alike degenerated sinks, transimpedance flat within 0.01 dB
-- 284 uA from 1.8 V at typical, under 0.5 uA in power-down with the ambient light on
+- 294 uA from 1.8 V at typical, under 0.5 uA in power-down with the ambient light on
 - Dummy input, photodiode return on a filtered supply, 2.4 nA or less of input current per mV of supply ripple
 - Drawn core of 233 x 130 um (OTA, CMFB and both T-networks)
 
@@ -33,23 +33,22 @@ The figures in this list come from the runs named under Electrical characteristi
 
 ## Architecture
 
-The OTA is a folded cascode. Its 48 folding-source units and 8 common-mode share units carry the whole of its supply current, which returns through the input pair's tail and, through the cascodes, through the output sinks. The CMFB sets the share units so that the outputs sit at vcm, and its own tails are sized so that the share balances at the CMFB's reference current. The servo, the bias cell and the three dividers draw the rest.
+The OTA is a folded cascode. Its 48 folding-source units and 8 common-mode share units carry the whole of its supply current, which returns through the input pair's tail and, through the cascodes, through the output sinks. The CMFB sets the share units so that the outputs sit at vcm, and its own tails are sized so that the share balances at the CMFB's reference current. The output sinks carry 26 uA a side, more than the 20 uA ambient and the servo's N sink together with room for mismatch: with 22 uA a side one mismatch sample settled with the servo off (design failure notes, Amplifier core). The servo, the bias cell and the dividers draw the rest.
 
-The supply current by block is taken from an operating point of the supply bench's schematic deck at tt (1.8 V, 27 C, no ambient light). The supply bench gives 284.28 uA at tt, 281.57 uA at slow and 286.41 uA at fast on the extracted core, bias cell and servo (`signoff sim` of 2026-12-23 01:20 UTC).
+The current budget below is taken from an operating point of the supply bench's deck on the schematic at tt (1.8 V, 27 C, no ambient light), with a 0 V source in the supply of each block and the drain currents of the OTA's devices (`signoff sim signoff/iritia.toml supply --schematic --corner tt`, 2026-12-23 at 03:18 UTC; the run gave 293.85 uA).
 
 | block | path | current at tt (uA) |
 |---|---|---|
-| reference | iref pin into the bias cell | 5.1 |
-| bias cell | mirrors and cascode references | 12.9 |
-| OTA tail | folding sources, input pair, tail | 210.2 |
-| output sinks | folding sources, cascodes, four sinks a side | 44.0 |
-| output loads | folding sources, cascodes, feedback networks and servo input resistors to the servo's sinks | 2.0 |
-| CMFB | load diodes, sense pairs, two 1.5 uA tails | 2.9 |
-| servo | stages and sink bias | 5.1 |
-| dividers | CMFB vcm 1.00, bias reference 0.98, servo replica 0.26 | 2.2 |
-| total | | 284.4 |
+| reference | iref pin into the bias cell, with the bench's 10 MOhm across it | 5.1 |
+| bias cell | mirrors, cascode references and the 0.9 uA vref divider | 13.8 |
+| OTA tail | folding sources, input pair, tail | 210.7 |
+| output sinks | folding sources, cascodes, five sinks a side | 51.7 |
+| output loads | folding sources, cascodes, feedback networks and servo input resistors to the servo's sinks | 1.4 |
+| CMFB | load diodes, sense pairs, two 2.5 uA tails, the 1 uA vcm divider | 6.0 |
+| servo | stages, cascode replica and sink bias | 5.2 |
+| total | | 293.9 |
 
-The folding sources carry 244.0 uA and the common-mode share units 12.2 uA, which is the sum of the OTA tail, the output sinks and the output loads.
+The folding sources carry 244.0 uA and the common-mode share units 19.8 uA, which is the sum of the OTA tail, the output sinks and the output loads. The specification's supply row allows 300 uA at every corner; the design's aim of 285 uA at tt is not reached (README, Status).
 
 ## Pins
 

@@ -24,7 +24,9 @@ Each entry is a case where a block or bench did not work, with its cause and the
 - **Phase margin of 44.9 degrees at slow once the servo was drawn.** The extracted servo put about 45 fF more on each output: the output lane ran from the pin at the block's left edge across the integrator's capacitors, beside the servo's own output (12 fF) and the fast line (7 fF). With the input resistors first in the servo's stack order the lanes are short and those two couplings are gone, which gave 45.9 degrees. The lead across RF1 then went from 4.85 to 5.3 um, for 46.6 degrees at slow against 7.05 MHz at the cold crossing with low passives and an eye of 54.8% at ff, 85 C, 1.7 V with high passives (`signoff sim` runs of 2026-12-22 at 18:50 UTC on the extracted core, bias and servo).
 
 - **Thin margins at the highest-boost codes, attempt 4: a negative capacitance on the outputs.** The output node carries about 410 fF at slow (Output-node margin). A cross-coupled NMOS pair across the outputs (8/0.5 um, 6.4 uA tails from vbn, a 7 um MIM between its sources) shows about -2 CX on each output for differential signals and took about 100 fF off each side, with three output sinks a side so that the supply stayed near 284 uA. In single-code decks cut from a `signoff sim` loops run on the extracted core, with the pair added to the extracted netlist, the highest-boost codes at ss, -40 C, 1.7 V with low passives went from 46.2 to 52.2 degrees and every code of CT 1 to 3 reached 52 degrees or more, but CT 0 stayed at 47.9 degrees (49.2 with its switches at 4 um). The better-damped loop lost bandwidth where the trim picks the lowest boost: at the cold crossing with low passives `signoff sim` on the schematic gave 6.24 MHz against 6.51 MHz without the pair, and the same deck on the extracted core gave 6.62 MHz against 7.05, under the specification's 7 MHz. The eye at ff, 85 C, 1.7 V with high passives fell from 57.33 to 55.89% on the schematic (`signoff sim` runs of 2026-12-23 00:50 to 00:56 UTC). Not kept. The bandwidth at the lowest-boost codes rests on the loop's peaking above the T-network's pole, so raising the output pole alone trades the phase margin aim against the bandwidth aim.
-- **Eye of 53.74% at ff, 85 C, 1.7 V with high passives after the output sinks were cut to four a side.** With 22 uA instead of 25.8 uA a side the five-finger cascode units ran at a lower current density, so their drop between source and gate and with it their headroom over the outputs fell, and that corner's eye lost 0.87 points against 54.61% (`signoff sim` of 2026-12-23 01:00 UTC on the extracted core). The eye there also moves with the output common mode: CMFB tails of 2.5 uA with the four sinks held the outputs high and gave 49.9%, and 1.0 uA tails gave 54.9% but left the OTA tail under 100 mV at slow. The cascode units now have four fingers, which keeps the density of the five-finger units at 25.8 uA and gives 54.09% (`signoff sim` of 2026-12-23 01:14 UTC). The 0.5 point that remains against the earlier design comes with the weaker common-mode loop of the 1.5 uA CMFB tails.
+- **Eye of 53.74% at ff, 85 C, 1.7 V with high passives after the output sinks were cut to four a side.** With 22 uA instead of 25.8 uA a side the five-finger cascode units ran at a lower current density, so their drop between source and gate and with it their headroom over the outputs fell, and that corner's eye lost 0.87 points against 54.61% (`signoff sim` of 2026-12-23 01:00 UTC on the extracted core). The eye there also moves with the output common mode: CMFB tails of 2.5 uA with the four sinks held the outputs high and gave 49.9%, and 1.0 uA tails gave 54.9% but left the OTA tail under 100 mV at slow. The cascode units now have four fingers, which keeps the density of the five-finger units at 25.8 uA and gives 54.09% (`signoff sim` of 2026-12-23 01:14 UTC). The 0.5 point that remains against the earlier design comes with the weaker common-mode loop of the 1.5 uA CMFB tails. The four sinks were taken back for the servo's sake (next entry).
+
+- **Servo stuck off in one mismatch sample with four output sinks a side.** To bring the supply to 284 uA at tt the output sinks were cut to four 5.5 uA units a side (22 uA), with CMFB tails of 1.5 uA and cascode units of four fingers. With 20 uA of ambient the sinks then carried only about 6% more than the ambient and the N sink together, and mismatch sample 15 at tt and at slow settled with inp at 1.95 and 2.03 V, the servo off and the outputs near their common mode (offset runs of a `make test` run started 2026-12-23 at 01:51 UTC, which failed their state check). Run on for 3 ms from that operating point, the sample did not move, so it is a second stable state and not a solver's artefact. The sinks are five 5.2 uA units a side again (26 uA), with CMFB tails of 2.5 uA and cascode units of five fingers, and the 60 samples at tt and slow with 20 uA settle in the working state, worst offset 0.345 mV (`signoff sim` of the offset bench, 2026-12-23 at 03:20 UTC, extracted). The supply is 293.9 uA at tt on the schematic, and the 285 uA aim at tt stays open: the sinks' current is bound to the ambient range, and the OTA tail to the noise.
 
 ## Trim
 
@@ -49,6 +51,10 @@ Each entry is a case where a block or bench did not work, with its cause and the
 - **Supply rejection of 3.9 nA per mV at slow once the servo was drawn.** The block's router laid its met4 lanes in alphabetical order, so stage1, which follows avdd through the folding resistors, ran beside the P sink's source (32 fF), and a stage1 column stood in the sinks' channel for its power-down switch (15 fF more). Ripple on the sink's source is input current on inp alone. Removing single couplings from the extracted netlist showed that this one took the figure from 2.3 to 3.9 nA per mV. The lanes now follow an order in which the sinks' nets lie farthest from the amplifier's, with a free lane between groups, and the switch stands with the amplifier: 2.36 nA per mV at slow (`signoff sim` of 2026-12-22 at 18:45 UTC), against 2.5.
 - **Supply rejection of 2.56 nA per mV at slow after the input segments were resized.** With the input resistors cut into segments of about 45 um, the new 570 and 910 kOhm segments moved every tap and column of the two input stacks, and the slow corner's figure went from 2.31 to 2.56 nA per mV (CI run of 2026-12-22 at 19:59 UTC). Removing the servo's signal-to-signal couplings from the extracted netlist gave 1.97, but no single coupling or group of the largest accounted for it: they partly cancel between the two sides. With segments of about 40 um the drawing gives 1.92 (`signoff sim` of 2026-12-22 at 20:47 UTC). The figure depends on the servo's routing to a few tenths of a nA per mV, which the row's margin must cover.
 
+- **Acquisition after power-up 240 us slower with the servo's cascode replica at a full quarter of the tail.** Four tail units in series under the replica, for a quarter of the tail, with 1.3 MOhm above it kept the servo's cascodes above saturation at ff, 85 C, 1.7 V with high passives, but the startup bench at slow settled at 621 us on the schematic. The single 2/4 um device (a fifth of the tail) with 1.3 MOhm settles at 382 us, and four in series with 1.6 MOhm at 395 us; the single device with 1.3 MOhm leaves the servo's cascodes 334 and 347 mV above saturation at that crossing (`signoff sim` of the startup and headroom benches on the schematic, 2026-12-23 at 03:15 UTC). The single device stays, with 1.3 MOhm.
+
+- **ready 54 us before the output settled after the first power-up at slow, with the N sink at two thirds of its replica's current.** The noise work stood both sinks at 0.67 uA without ambient (Noise), which lowers the sinks' transconductance and so the servo's loop gain at low ambient. The wake bench's first power-up at slow then settled at 527.9 us on the extracted blocks, against ready at 473.5 us (`signoff sim`, 2026-12-23 at 03:27 UTC). On the schematic at slow it settled at 483 us with that replica and 13 kOhm sinks, 475 us with that replica and 11 kOhm, 341 us with a replica equal to the sink and 13 kOhm, and 335 us with both as before the noise work (03:30 to 03:34 UTC). The replica is the sink again, over the same 13 kOhm, and the first power-up at slow settles at 412.5 us on the extracted blocks (03:41 UTC). The noise at fast rises by about 0.15 nA with it (Noise).
+
 ## Power-down
 
 - **CMFB divider left on in power-down.** The vcm divider of the CMFB runs from avdd to avss inside the drawn core and drew about 1.1 uA, most of the power-down current at first. A switch now opens its lower end, with bias_on brought into the core as a pin.
@@ -63,6 +69,8 @@ Each entry is a case where a block or bench did not work, with its cause and the
 - **Attempt: input devices of 200/0.18 um instead of 200/0.25 um**, with the N sink's replica. The shorter pair has more gm/ID and less gate capacitance, and the noise fell to 12.82, 10.14 and 13.65 nA at tt, slow and fast, but part of that was a slower channel: the bandwidth fell to 9.75, 9.08 and 8.02 MHz and the eye to 64.7% at tt and 69.7% at slow, against 10.24, 9.42 and 8.36 MHz and 70.8 and 73.1% in the CI run of 2026-12-22 at 20:49 UTC. The pair's lower gm/gds lets the folding node take signal current, as the pair's own comment warns. Not kept (`signoff sim` of the noise, ac and eye benches, 2026-12-23 at 00:37 to 00:51 UTC). 200/0.15 um gave 12.13 nA at fast on the schematic with the same kind of loss, and was not drawn.
 - **Attempt: a 6.7 pF NMOS capacitor on vbn at the OTA tail.** It took the schematic's noise at fast from 13.05 to 13.00 nA. Too little for a second new row in the core, and a vbn capacitor to avss sits in weak inversion at the slow corner, so it was not built.
 - **The 10 nA stretch row is met at slow only (9.88 nA).** At tt and fast the budget shows no path within the current budget. In the 1 to 10 MHz band, the equalizer's boost of the amplifier's own white noise is 10.13 nA at tt and 10.51 at fast, so even noiseless sinks, servo and bias would leave 10.35 and 11.07 nA over the whole band. Of that, RF1 and RF2 (6.0 nA at tt) are fixed by the 92 dBOhm transimpedance, and the input pair (7.2 nA) halves its share only with twice its 210 uA tail, which the 300 uA supply row cannot carry. The sinks' floor is about 4kT/R at 20 uA, and their degeneration is held under about 13 kOhm by the 50 uA ambient range, with a switched range ruled out (design review, finding N4). The ambient's own shot noise at 20 uA, referred the same way, is 15.1 nA at tt, so the light's noise would exceed a 10 nA receiver anyway. The three changes above are the attempts toward it, with 12.73 nA at tt and 13.45 nA at fast as the best figures.
+
+- **13.60 nA at fast once the noise, headroom and supply changes were joined.** With the weaker common-mode loop of 1.5 uA CMFB tails, the bias cell's share of the 1 to 10 MHz noise at fast rose from 1.51 to 2.08 nA, most of it the vbn reference (xnref). On the schematic at fast a filter on vbn took the noise from 12.85 to 12.73 nA with 1200 um2 of NMOS gate, 12.75 with a 5 pF MIM and 12.78 with 400 um2 of NMOS gate, and a 90 kOhm resistor from iref to vbn in place of 18 kOhm changed nothing (12.85). The 1200 um2 filter is in the bias cell. With it and with five output sinks a side again (Amplifier core), the noise is 13.495 nA at fast and 13.501 nA at ff, 85 C, 1.7 V with low passives on the extracted blocks (`signoff sim` of the noise bench, 2026-12-23 at 03:20 UTC), With the N sink's replica equal to the sink again (Servo), the noise is 13.647 nA at fast and 13.651 nA at that crossing (`signoff sim`, 03:36 UTC), and the 13.5 nA aim is missed by 1.1%.
 
 ## Benches
 
@@ -103,3 +111,4 @@ Each entry is a case where a block or bench did not work, with its cause and the
 - **Offset samples stuck with the servo off, 0.28 to 0.48 V at 20 uA ambient, after the bias cell was drawn.** With only the bias extracted, the offset bench's operating point failed gmin and source stepping in 3 of 30 samples at tt (2 of 30 with seed 2), ngspice fell back to a transient operating point, and the channel settled with the P sink's gate near 0.2 V and inp near vpd. The schematic bias gave no such sample in 60 (the default seed and seed 2). The extracted netlist changes every sample's draws and the solver's path; with the servo drawn as well, none of the 60 samples at tt fell back. `.option rshunt=1e12` let the one sample that was tried converge in true gmin stepping. The benches are not guarded against the fallback yet.
 - **The bias fault no longer caught by the model's bandwidth.** With the bias cell and the servo drawn and the servo's sinks at 11 kOhm, the channel with the doubled NMOS reference kept the model's own bandwidth above 7 MHz at tt and slow, and at fast the model bench stopped on a transistor response that never fell 3 dB (CI run of 2026-12-22 at 19:01 UTC). The transistor channel's noise shows the fault plainly, 143 to 348 nA against 15 over the three corners (the fault's noise runs of 2026-12-22 at 19:58 UTC), so the fault is now judged on the noise row.
 - **CI under its aim with the stand-in back.** In the CI run of 2026-12-22 at 20:49 UTC (commit 2caab7d) the whole of `.ci/run` took 26 min 13 s on 8 cores, with the core, bias cell and servo drawn and the loops bench added at the crossings. `python3 tools/ci_times.py` on that run's folders gives 21 min 48 s for `signoff/iritia.toml` from start to report; its longest benches were wake (3 runs, 2,203 s of run time, 763 s the longest), offset (186 runs, 1,282 s) and loops (6 runs, 1,259 s).
+- **The model's noise 81% off at fast.** The model bench's transistor channel gave 63.3 nA at ff, 85 C, 1.9 V against 13.6 nA in the noise bench (`make test` run started 2026-12-23 at 01:51 UTC). The same deck with the sequencer's reset-state stand-in gave 13.4 nA, and so did the gate-level deck with `.option rshunt=1e12`; tying hold, fast or bias_on to the rails, with the sequencer's cells still in the deck, left 63 nA. Nodes in the standard cells that only leakage holds made the noise analysis ill-conditioned at that corner. The bench's transistor deck carries the 1 TOhm shunt, and the model bench at fast gives a noise error of 10.71% (`signoff sim`, 2026-12-23 at 03:22 UTC).

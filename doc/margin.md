@@ -4,7 +4,7 @@ The differential loop closes through the OTA's outputs. Above the T-network's ze
 
 ## Capacitance budget
 
-The budget is per output, in fF, to AC ground, for the design with four output sinks a side and four-finger cascode units. Each coupled net is counted as AC ground.
+The budget is per output, in fF, to AC ground. It was taken for a variant with four output sinks a side and four-finger cascode units, which was not kept (Design failures, Amplifier core); the design as it stands has five of each, whose figures at slow close this section. Each coupled net is counted as AC ground.
 
 | corner | sampling load | core wiring | servo wiring | servo input resistors | top-level wiring | cascodes | output sinks | CMFB sense | RF2 end | lead across RF2 | output resistor end | code-0 lead (off) | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -25,7 +25,7 @@ The items were taken as follows:
 - The RF2 and output-resistor ends are the halves of their poly-to-substrate capacitance that the kit's model puts on the output.
 - The lead across RF2 (2.8 um MIM) is counted whole, because J is held within about 5 kOhm of ground by RF1 and RT at the crossing. The code-0 lead, off at codes 1 to 3, is its 18 um MIM in series with its bottom plate's 3.7 fF.
 
-The cascodes and sinks of the previous design (five-finger cascode units and five sinks a side) put 13.4 and 6.5 fF on each output at slow, and the core's wiring was 77.6 fF, so the total at slow was 422 fF.
+In the design as it stands, with five-finger cascode units and five sinks a side, the cascodes and sinks put 13.4 and 6.5 fF on each output at slow and the core's wiring is 77.6 fF, so the total at slow is 422 fF, 2.7% more than the variant's 411 fF. The vbp filter added with the noise work lies beside the folding sources, away from the outputs, and the wiring figure was taken before it was drawn.
 
 ## Pole by corner
 
@@ -48,4 +48,4 @@ A cross-coupled NMOS pair across the outputs, with 6.4 uA tails and a 7 um MIM b
 
 ## Supply
 
-The output sinks are four units a side of 5.5 uA (7.5 um long) instead of five of 5.2 uA, and the CMFB tails carry 1.5 uA each instead of 2.5 uA, so that the common-mode share units still balance at the CMFB's reference current. The cascode units have four fingers instead of five to keep their current density. The supply bench gives 284.28 uA at tt, 281.57 at slow and 286.41 at fast on the extracted core (`signoff sim` runs of 2026-12-23 01:20 UTC), against 294.1, 291.5 and 296.3 uA before. The budget by block is in the datasheet's architecture section.
+A variant with four output sinks a side of 5.5 uA, CMFB tails of 1.5 uA and four-finger cascode units drew 284.28 uA at tt, against 294.1 uA before, but left the sinks too little above the 20 uA ambient and one mismatch sample settled with the servo off. It was taken back (Design failures, Amplifier core). The budget by block is in the datasheet's architecture section.
