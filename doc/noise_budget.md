@@ -54,7 +54,7 @@ The whole band gives 12.73, 9.88 and 13.45 nA. The largest single devices are th
 - 10 kHz to 1 MHz: the bias cell's leg for the servo (ibs, 1.34 nA at tt and 1.98 at fast), then the P sink's degeneration (1.00 and 1.11), its gate filter resistor and the sink itself. This band is the servo's path: noise of the integrator, of the ibs leg that biases its output stage and the N sink's replica, and of both gate filters reaches the sinks below the 30 kHz gate filter corner.
 - 1 to 10 MHz: the P sink's degeneration (5.78 nA at tt), each input device (5.08), each RF1 (3.96 on the dummy side), then the N sink device.
 
-The 1 to 10 MHz band holds 96% of the noise power at tt and 93% at fast. Above the T-network zero every current noise at the input is boosted with the signal, so a white density there dominates the row. We split that band into the equalizer's boost of the amplifier's own white noise (RF1 and RF2, the RT string, and the OTA's input noise on the input capacitance: pair, tail, folding sources, cascodes, output sinks, CMFB, leads and the output resistor) and the noise the servo puts on the inputs (the two sinks and the servo amplifier):
+The 1 to 10 MHz band holds 96% of the noise power at tt and 93% at fast. Above the T-network zero every current noise at the input is boosted with the signal, so a white density there dominates the row. The table splits that band into the equalizer's boost of the amplifier's own white noise (RF1 and RF2, the RT string, and the OTA's input noise on the input capacitance: pair, tail, folding sources, cascodes, output sinks, CMFB, leads and the output resistor) and the noise the servo puts on the inputs (the two sinks and the servo amplifier):
 
 | 1 to 10 MHz | tt | slow | fast |
 |---|---|---|---|
@@ -63,7 +63,7 @@ The 1 to 10 MHz band holds 96% of the noise power at tt and 93% at fast. Above t
 | bias cell | 0.07 | 1.06 | 1.51 |
 | band total | 12.45 | 9.66 | 12.96 |
 
-So two thirds of the high band is the equalizer's boost of the amplifier's white noise and one third the sinks. Within the first group the input pair and RF1 and RF2 are 85% at tt. The bias cell reaches the high band only at slow and fast. There the dummy MIM follows the capacitance corner and the photodiode's 4 pF does not, and we take that mismatch to turn the bias lines' common-mode noise differential, because at tt, where the two match, the bias block stays under 0.15 nA in that band.
+So two thirds of the high band is the equalizer's boost of the amplifier's white noise and one third the sinks. Within the first group the input pair and RF1 and RF2 are 85% at tt. The bias cell reaches the high band only at slow and fast. There the dummy MIM follows the capacitance corner and the photodiode's 4 pF does not, and that mismatch appears to turn the bias lines' common-mode noise differential, since at tt, where the two match, the bias block stays under 0.15 nA in that band.
 
 ## The review's estimates
 
@@ -115,8 +115,8 @@ The other rows moved by little, and where they moved the wrong way they keep the
 | idd (uA) | 293.9 | 291.6 | 296.0 | 294.1, 291.5, 296.3 |
 | psrr (nA/mV) | 1.079 | 2.079 | 1.289 | 1.175, 1.919, 1.939 |
 | zt_spread50 (dB) | 0.0375 | 0.1012 | 0.0403 | 0.0234, 0.0412, 0.0369 |
-| pm_diff (deg) | PMTT | 46.82 | 48.49 | 47.65, 46.72, 48.55 |
-| servo crossing, lowest (kHz) | FCTT | 1.191 | 1.244 | 1.693, 1.635, 1.746 |
+| pm_diff (deg) | not run | 46.82 | 48.49 | 47.65, 46.72, 48.55 |
+| servo crossing, lowest (kHz) | not run | 1.191 | 1.244 | 1.693, 1.635, 1.746 |
 
 The servo crosses lower at zero ambient because the P sink stands at 0.67 uA there, and the slow corner's supply rejection depends on the servo's routing by a few tenths of a nA per mV (design failure notes), which the longer sink resistors and the wider replica moved. The core grew from 31,338 to 37,368 um2 with the filter, and the servo from 207,330 to 209,350 um2; both pass their own configurations (`signoff run signoff/core.toml` and `signoff/servo.toml`, 2026-12-23 at 00:59 UTC, with core gain 37.79 dB at fast and a servo offset of 0.358 mV worst).
 
