@@ -168,7 +168,7 @@ of that. Figures in the last column name the run that gave them.
        unlike sinks on the two inputs, a single-ended servo, and the photodiode
        and dummy returned to avdd itself.
      - serious
-     - Alike sinks (100/1 um, 27 kOhm, 11 kOhm since M5) on both inputs, the N sink's gate from a
+     - Alike sinks (100/1 um, 27 kOhm, 11 kOhm since M5, 13 kOhm since S2) on both inputs, the N sink's gate from a
        replica through the same filter, the servo's output stage made NMOS so its
        output rests on avss, and the photodiode's cathode and the dummy returned
        to ``vpd``, 5 kOhm and 40 pF from avdd.
@@ -278,8 +278,8 @@ design as it stands.
        the transimpedance moved 5.6 dB at slow and eyes at 35 and 50 uA had bit
        errors.
      - moderate
-     - 11 kOhm degeneration, with the integrator's capacitors at 28 pF to keep
-       the servo's crossing under 8 kHz.
+     - 11 kOhm degeneration (13 kOhm since S2), with the integrator's
+       capacitors at 28 pF to keep the servo's crossing under 8 kHz.
      - Stretch row zt_flat50, project row eye_ambient50 (35 and 50 uA) at every
        corner.
    * - M6
@@ -287,3 +287,123 @@ design as it stands.
      - moderate
      - ``make headroom`` run again on the present design.
      - doc/headroom.md; the devices under 100 mV are in ``signoff/pending``.
+
+Findings on margin, noise and the CI time
+-----------------------------------------
+
+The rows below were raised against the channel whose every row was met with the
+core, bias cell and servo extracted, but with several margins of a few percent,
+and against a CI run on another 8-core machine that ran past signoff's time-out.
+Figures name the run that gave them; FINALRUN is the CI run of the design as it
+stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - Four crossing loops runs had not finished after signoff's 30 minutes on a
+       slower, busier machine: each run solved 96 operating points with gmin
+       stepping, and the wake and offset benches were long as well.
+     - serious
+     - The loops bench solves with KLU without the direct Newton iteration and
+       the crossings run it once per CT code; the wake bench holds one wake-up a
+       run; the offset runs skip the direct iteration (failure notes, Benches).
+     - ``tools/ci_times.py`` prints each configuration's time and its slowest
+       run at the end of ``make test``; its test, ``tests/test_ci_times.py``.
+       The slowest runs of FINALRUN are in the failure notes.
+   * - S2
+     - The noise stood at 13.2, 10.33 and 14.13 nA at tt, slow and fast, 6% under
+       its limit at fast, with no budget to say where it came from.
+     - serious
+     - A budget by device and block in two bands from the noise bench's own
+       ``.noise`` run (doc/noise_budget.md); a 6 pF filter on vbp at the folding
+       sources, a filter on vbn in the bias cell and 13 kOhm under both sinks.
+       The 13.5 nA aim is missed by about 1% at fast and at ff, 85 C, 1.7 V
+       with low passives: the N sink at two thirds of its replica's current
+       reached it but made ready rise early after the first power-up at slow.
+     - The noise bench's post step prints the budget and the ambient's shot
+       noise at every corner and crossing (``tests/test_noise.py`` checks the
+       split on a small netlist); rows noise and noise_aim (13.5 nA) in both
+       channel configurations.
+   * - S3
+     - The differential phase margin and the bandwidth at the crossings had 2.5%
+       and 0.7% over their limits, held by the OTA's output pole.
+     - serious
+     - The output node's capacitance budget and pole at each corner
+       (doc/margin.md); a negative capacitance across the outputs raised the
+       margin but lost the bandwidth at the cold crossing and was not kept. The
+       aims stay open with their best figures in ``signoff/pending``.
+     - Rows pm_diff and pm_diff_aim (50 degrees) at every corner and at every
+       crossing for each CT code, bw and bw_aim (7.7 MHz), peaking_aim and
+       eye_aim in both channel configurations.
+   * - S4
+     - The supply drew 296.3 uA at fast against 300, with no budget for the
+       next servo change.
+     - moderate
+     - A current budget by block in the datasheet's architecture section. Four
+       output sinks a side (284 uA at tt) left one mismatch sample with the
+       servo stuck off and were taken back, so the 285 uA aim at tt is open.
+     - Rows idd, idd_corners and idd_aim (285 uA at tt); row offset's 30
+       samples at every corner, whose state check fails a run with the servo
+       off.
+   * - S5
+     - A 210 kOhm poly resistor set the folding sources' drop, so the cascodes
+       had 35 to 50 mV above saturation at ff, 85 C, 1.7 V with high passives
+       and the sources 87 mV at ss, -40 C, 1.7 V with low passives.
+     - serious
+     - vcp from a diode of 36 cascode fingers in series, whose threshold tracks
+       the cascodes'; the servo's cascode replica through 1.3 MOhm instead of
+       1.6 MOhm.
+     - ``make headroom`` (doc/headroom.md) at every corner, crossing and
+       mid-step case, on the schematic; the bias and servo configurations'
+       DRC and LVS on the drawn cells.
+   * - S6
+     - No circuit fault moved a row of the model; the bias fault is judged on
+       the noise row.
+     - moderate
+     - A planted fault draws the P sink's degeneration at a tenth of its
+       length, a slip of one digit.
+     - ``tests/faults/servo_sink_degeneration_tenth.patch`` in
+       ``signoff/common/model.toml``, caught by row model_noise.
+   * - S7
+     - The offset bench read samples whose operating point fell back to a
+       transient one and landed with the servo off.
+     - serious
+     - The bench writes its inputs and outputs, and its post step fails a run
+       whose inputs sit outside 0.35 to 0.70 of avdd or more than 20 mV apart.
+     - ``tests/test_offset.py`` with a wrong-state raw file that must fail; row
+       offset at every corner and sample.
+   * - S8
+     - The trim sweep and PRBS15 records predated the T-network change, and the
+       PRBS15 record left out the light's own shot noise.
+     - moderate
+     - Both rerun on the design as it stands; the PRBS15 record adds 2qI of the
+       20 uA ambient and states the sensitivity in both bands.
+     - ``make trim-sweep`` (doc/trim_sweep.md) and ``make prbs15``
+       (doc/prbs15.md), records too long for CI, each naming its run;
+       ``tests/test_model_tools.py`` checks the shot-noise density.
+   * - N3
+     - The noise stretch row (10 nA) is not reachable by the sinks alone
+       (design review of the plan, section on noise, margin, flicker and the
+       macro).
+     - serious
+     - The budget confirms that two thirds of the 1 to 10 MHz noise is the
+       equalizer's boost of RF and the input pair, and that noiseless sinks,
+       servo and bias would leave 10.35 nA at tt and 11.07 at fast. The stretch
+       row stays printed as missed, with its analysis and attempts in the
+       failure notes (Noise).
+     - Row noise_stretch (stretch) at every corner; doc/noise_budget.md.
+   * - N4
+     - A switched low-noise ambient range at 20 uA would break reception under
+       flicker (same section).
+     - serious
+     - No switched range: one sink degeneration for the whole ambient range,
+       13 kOhm, held under the value at which the servo lets go at 50 uA.
+     - Stretch row zt_flat50 and project row eye_ambient50 (35 and 50 uA) at
+       every corner.

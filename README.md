@@ -130,6 +130,7 @@ Other targets:
 | doc/layout.md | how each block is drawn, and why |
 | doc/verification.md | benches, measurement, crossings and planted faults |
 | doc/crossings.md, doc/headroom.md | the crossing configuration's table and the saturation margins |
+| doc/noise_budget.md, doc/margin.md | the noise budget by device and block, and the output node's capacitance budget and pole |
 | doc/prbs15.md, doc/trim_sweep.md | records of the model too long for CI |
 | doc/failures.md | design failures with their causes and fixes |
 | doc/design_review.rst | the faults found in the plan and in the first cut, and the test or run that covers each |

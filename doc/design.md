@@ -59,12 +59,9 @@ The model bench (`python3 -m model.bench`, a command bench on iritia_core, iriti
 
 ## Headroom
 
-`make headroom` takes an operating point at every corner, crossing and mid-step case on the schematic and prints the margin of every current source, cascode and amplifying device above its saturation voltage (headroom.md, made on 2026-12-22 at 18:58 UTC with the power-down switches, the sequencer and the present servo). Every device keeps 100 mV or more except at two crossings, which stand in `signoff/pending`:
+`make headroom` takes an operating point at every corner, crossing and mid-step case on the schematic and prints the margin of every current source, cascode and amplifying device above its saturation voltage (headroom.md, made on 2026-12-23 at 03:43 UTC on the design as it stands). Every device keeps 100 mV or more; the least is 108 mV, the bias cell's vbp reference at slow and at ss, -40 C, 1.7 V with low passives.
 
-- ff, 85 C, 1.7 V with high passives: the servo's cascode 35 mV and the OTA's cascodes 49 and 50 mV, because the 210 kOhm that sets the folding sources' drop is high there.
-- ss, -40 C, 1.7 V with low passives: the OTA's folding sources 87 mV, because the same resistor is low there.
-
-A larger drop for the folding sources trades the one against the other; the OTA tail, the reason for the review's finding, keeps 108 mV at the slow corner.
+The folding nodes' drop below avdd is set by devices, not by a resistor. In the bias cell vcp comes from a diode of 36 cascode fingers in series at 2.5 uA, whose short-channel threshold follows the OTA's cascodes over process and temperature, so the folding nodes sit 0.37 to 0.52 V under avdd. A 210 kOhm poly resistor did this before and left the cascodes 49 mV above saturation at ff, 85 C, 1.7 V with high passives and the folding sources 87 mV at ss, -40 C, 1.7 V with low passives. In the servo the cascode replica runs through 1.3 MOhm instead of 1.6 MOhm, which gives its cascodes 334 mV at the hot crossing with high passives, where they had 35 mV.
 
 ## Departures from the specification's architecture
 

@@ -108,7 +108,8 @@ Each entry is a case where a block or bench did not work, with its cause and the
 - **The lead across RF1 drawn at 4.8 um after it was set to 4.85 um.** A `signoff sim` run took the core's extraction from a drawing made before the change, because `make layout` had not been run since. CI draws the core from the sources and was not affected. `make sim` now draws the core first.
 - **No lead size gives both thin margins room.** At the highest-boost code (RT 3, CT 1) the differential loop has its least phase margin, and the trim chooses the same code at ff, 85 C, 1.7 V with high passives, where the eye is thinnest. On the extracted core with the lead across RF1 at 4.8 um (decks from `signoff sim` with the sequencer's outputs tied to their reset levels, the leads' sizes changed in the extracted netlist, run in ngspice), the phase margin at slow with 20 uA and the eye at that crossing were: CF 4.8 um 44.99 degrees and 50.15%; 5.0 um 45.32 and 49.75%; 5.2 um 45.67 and 49.34%; 5.5 um 46.22 and 48.72%; with CF at 4.8 um and the lead across RF2 at 3.2 um 45.23 and 49.73%, at 3.6 um 45.50 and 49.26%. Each tenth of a degree costs about a tenth of a point of eye, since the extra damping slows the same code that sets the eye. The leads stay at 4.85 and 2.8 um, which gave 45.06 degrees at slow (45.10 at tt) and 50.05% in the CI run of 2026-12-22 at 06:24 UTC. More margin on both would need a change to that code's boost, not to the leads; that was not tried.
 - **Operating-point raw file rejected for a repeated name.** ngspice writes the first vector of a plot without a scale twice. The reader now accepts exactly that copy and still rejects any other repeat.
-- **Offset samples stuck with the servo off, 0.28 to 0.48 V at 20 uA ambient, after the bias cell was drawn.** With only the bias extracted, the offset bench's operating point failed gmin and source stepping in 3 of 30 samples at tt (2 of 30 with seed 2), ngspice fell back to a transient operating point, and the channel settled with the P sink's gate near 0.2 V and inp near vpd. The schematic bias gave no such sample in 60 (the default seed and seed 2). The extracted netlist changes every sample's draws and the solver's path; with the servo drawn as well, none of the 60 samples at tt fell back. `.option rshunt=1e12` let the one sample that was tried converge in true gmin stepping. The offset bench now writes its inputs and outputs, and its post step fails a run whose inputs sit outside 0.35 to 0.70 of avdd or more than 20 mV apart, which is where such a sample lands, so a wrong state fails the row instead of being read as an offset.
+- **Offset samples stuck with the servo off, 0.28 to 0.48 V at 20 uA ambient, after the bias cell was drawn.** With only the bias extracted, the offset bench's operating point failed gmin and source stepping in 3 of 30 samples at tt (2 of 30 with seed 2), ngspice fell back to a transient operating point, and the channel settled with the P sink's gate near 0.2 V and inp near vpd. The schematic bias gave no such sample in 60 (the default seed and seed 2). The extracted netlist changes every sample's draws and the solver's path; with the servo drawn as well, none of the 60 samples at tt fell back. `.option rshunt=1e12` let the one sample that was tried converge in true gmin stepping. The offset bench now writes its inputs and outputs, and for a run whose inputs sit outside 0.35 to 0.70 of avdd or more than 20 mV apart, which is where such a sample lands, its post step prints the inputs' distance from the working state in mV in place of the offset, so a wrong state fails the row instead of being read as an offset.
 - **The bias fault no longer caught by the model's bandwidth.** With the bias cell and the servo drawn and the servo's sinks at 11 kOhm, the channel with the doubled NMOS reference kept the model's own bandwidth above 7 MHz at tt and slow, and at fast the model bench stopped on a transistor response that never fell 3 dB (CI run of 2026-12-22 at 19:01 UTC). The transistor channel's noise shows the fault plainly, 143 to 348 nA against 15 over the three corners (the fault's noise runs of 2026-12-22 at 19:58 UTC), so the fault is now judged on the noise row.
 - **CI under its aim with the stand-in back.** In the CI run of 2026-12-22 at 20:49 UTC (commit 2caab7d) the whole of `.ci/run` took 26 min 13 s on 8 cores, with the core, bias cell and servo drawn and the loops bench added at the crossings. `python3 tools/ci_times.py` on that run's folders gives 21 min 48 s for `signoff/iritia.toml` from start to report; its longest benches were wake (3 runs, 2,203 s of run time, 763 s the longest), offset (186 runs, 1,282 s) and loops (6 runs, 1,259 s).
+- **The bias fault no longer caught by the noise row.** With vcp from a diode stack of cascode fingers, the channel with the doubled NMOS reference runs at half its currents (151 uA at tt) without a bias collapsing, and its noise stayed at 12.89 nA at tt (fault run of the `make test` run started 2026-12-23 at 01:51 UTC) and 13.12 nA on the design as it stands, while its eye closed to 29.6% with no bit errors and its bandwidth fell to 8.19 MHz (`signoff sim` of the supply, noise, ac and eye benches with the patch, 2026-12-23 at 03:50 UTC). The fault is judged on the eye row now.
 - **The model's noise 81% off at fast.** The model bench's transistor channel gave 63.3 nA at ff, 85 C, 1.9 V against 13.6 nA in the noise bench (`make test` run started 2026-12-23 at 01:51 UTC). The same deck with the sequencer's reset-state stand-in gave 13.4 nA, and so did the gate-level deck with `.option rshunt=1e12`; tying hold, fast or bias_on to the rails, with the sequencer's cells still in the deck, left 63 nA. Nodes in the standard cells that only leakage holds made the noise analysis ill-conditioned at that corner. The bench's transistor deck carries the 1 TOhm shunt, and the model bench at fast gives a noise error of 10.71% (`signoff sim`, 2026-12-23 at 03:22 UTC).

@@ -13,7 +13,7 @@ Each bench is a plain ngspice deck in `benches/` around the fixture `benches/fix
 | noise | in_rms_na (output noise over 10 kHz to 10 MHz divided by the 100 kHz transimpedance), in_ngspice_na, five largest contributors |
 | eye | v_open_pct, bit_errors over two PRBS7 periods after one period of settling |
 | ambient | zt_spread_db (0 to 20 uA), zt_spread50_db (0 to 50 uA) |
-| offset | vod_abs_mv after 50 us from the operating point; a run fails when inp or inn ends outside 0.35 to 0.70 of avdd or more than 20 mV from the other, the state of a servo that never took hold |
+| offset | vod_abs_mv after 50 us from the operating point; when inp or inn ends outside 0.35 to 0.70 of avdd or more than 20 mV from the other, the state of a servo that never took hold, the run prints instead the inputs' distance from the working state in mV, at least 20 mV, which fails the row |
 | supply | idd_ua over the last 5 us of 20 us |
 | loops | pm_diff_deg, pm_cm_deg, pm_servo_deg, each the worst of all 16 codes (Middlebrook's double injection at the channel's loop-break pins); at the crossings each run takes one CT code and its four RT codes (`ctcode`), so a corner is four runs side by side |
 | psrr | psrr_na_per_mv: the differential output per mV of avdd ripple from 10 kHz to 30 MHz, over the mid-band transimpedance, with the photodiode at 3.6 and 4.4 pF |
@@ -41,6 +41,6 @@ Eye, bandwidth, peaking, noise, settling and loop margins are measured from the 
 | a CT switch gate crossed to the other bit | tests/faults/layout_crossed_ct_gate.patch | LVS of the core (`signoff/core.toml`) |
 | the gate of the bias cell's servo-leg cascode crossed to vbn | tests/faults/layout_crossed_bias_cascode_gate.patch | LVS of the bias cell (`signoff/bias.toml`) |
 | the gates of the servo's N sink replica crossed to gaten | tests/faults/layout_crossed_servo_replica_gate.patch | LVS of the servo (`signoff/servo.toml`) |
-| the bias cell's NMOS reference at twice its width | tests/faults/bias_reference_doubled.patch | row noise, 143 to 348 nA against 15 (`signoff/iritia.toml`) |
+| the bias cell's NMOS reference at twice its width | tests/faults/bias_reference_doubled.patch | row eye, 29.6% against 50 at tt (`signoff/iritia.toml`) |
 | the P sink's degeneration resistor at a tenth of its length | tests/faults/servo_sink_degeneration_tenth.patch | row model_noise (`signoff/iritia.toml`) |
 | the sequencer's state and count registers on a synchronous reset | tests/faults/seq_sync_reset.patch | row logic_reset (`signoff/iritia.toml`) |
