@@ -21,51 +21,53 @@ iritia is a fully differential optical receive channel for SKY130. A photodiode 
 
 ## Results
 
-Worst figure of each row at each corner, with the drawn core, bias cell and servo extracted and the sequencer as its gate-level netlist, from `signoff run signoff/iritia.toml` in the CI run of 2026-12-22 at 20:49 UTC (commit 2caab7d), which ended in SIGNOFF OPEN: every row of the specification and every project row is met, and the open items are the margin aims in `signoff/pending`. The table was made by `python3 tools/results_table.py signoff/iritia.toml build/signoff/iritia/spec/values.csv`. Corners: tt (1.8 V, 27 C), slow (ss, 1.7 V, -40 C, res and cap high), fast (ff, 1.9 V, 85 C, res and cap low). Rows with two ambient values show the worse, and offset shows the worst of its 30 mismatch samples.
+Worst figure of each row at each corner, with the drawn core, bias cell and servo extracted and the sequencer as its gate-level netlist, from `signoff run signoff/iritia.toml` in the CI run of 2026-12-23 at 04:06 UTC (commit 4eed08a), which ended in SIGNOFF OPEN: every row of the specification and every project row is met, and the open items are the margin aims in `signoff/pending`. The table was made by `python3 tools/results_table.py signoff/iritia.toml build/signoff/iritia/spec/values.csv`. Corners: tt (1.8 V, 27 C), slow (ss, 1.7 V, -40 C, res and cap high), fast (ff, 1.9 V, 85 C, res and cap low). Rows with two ambient values show the worse, and offset shows the worst of its 30 mismatch samples.
 
 | row | limit | tt | slow | fast | unit |
 |---|---|---|---|---|---|
-| zt_mid | >= 90 | 92.32 | 93.19 | 91.19 | dBohm |
-| bw | >= 7 | 10.24 | 9.417 | 8.363 | MHz |
-| peaking | <= 1.5 | 0.0525 | 0.2746 | 0 | dB |
-| noise | <= 15 | 13.2 | 10.33 | 14.13 | nA |
-| noise_stretch (stretch) | <= 10 | 13.2 | 10.33 | 14.13 | nA |
-| eye | >= 50 | 70.75 | 73.09 | 66.64 | % |
+| zt_mid | >= 90 | 92.28 | 93.14 | 91.15 | dBohm |
+| bw | >= 7 | 10.25 | 9.459 | 8.387 | MHz |
+| peaking | <= 1.5 | 0.08355 | 0.3116 | 0 | dB |
+| noise | <= 15 | 12.96 | 10.03 | 13.65 | nA |
+| noise_stretch (stretch) | <= 10 | 12.96 | 10.03 | 13.65 | nA |
+| eye | >= 50 | 70.49 | 72.94 | 66.83 | % |
 | function_tt | <= 0 | 0 | not held here | not held here |  |
 | function | <= 0 | 0 | 0 | 0 |  |
-| zt_flat | <= 1 | 0.0048 | 0.009 | 0.023 | dB |
-| zt_flat50 (stretch) | <= 1 | 0.0234 | 0.0412 | 0.0369 | dB |
-| offset | <= 0.6 | 0.2823 | 0.2875 | 0.3818 | mV |
+| zt_flat | <= 1 | 0.0341 | 0.0384 | 0.0511 | dB |
+| zt_flat50 (stretch) | <= 1 | 0.0767 | 0.1598 | 0.0762 | dB |
+| offset | <= 0.6 | 0.3504 | 0.3554 | 0.3809 | mV |
 | idd | <= 300 | 294.1 | not held here | not held here | uA |
-| pm_diff | >= 45 | 47.65 | 46.72 | 48.55 | deg |
-| pm_cm | >= 45 | 87.78 | 83.18 | 96.6 | deg |
-| pm_servo | >= 60 | 75.16 | 75.13 | 74.94 | deg |
-| startup | <= 1000 | 379.5 | 506.6 | 163.4 | us |
-| model_bw | <= 10 | 2.489 | 1.094 | 0.644 | % |
+| pm_diff | >= 45 | 48 | 47.01 | 48.52 | deg |
+| pm_cm | >= 45 | 79.87 | 76.52 | 85.82 | deg |
+| pm_servo | >= 60 | 76.45 | 76.07 | 76.29 | deg |
+| startup | <= 1000 | 226.7 | 276.5 | 188.5 | us |
+| model_bw | <= 10 | 2.2 | 2.121 | 0.4909 | % |
 | logic_bench | <= 0 | 0 | not held here | not held here |  |
 | logic_reset | <= 0 | 0 | not held here | not held here |  |
 | flow_violations | <= 0 | 0 | not held here | not held here |  |
 | flow_slack_slow | >= 0 | 0.6634 | not held here | not held here | ns |
 | flow_slack_fast | >= 0 | 0.1652 | not held here | not held here | ns |
-| model_bw_own | >= 7 | 10.5 | 9.327 | 8.413 | MHz |
-| model_bw_1p6 | <= 10 | 0.3855 | 0.357 | 1.068 | % |
-| model_bw_4p4 | <= 10 | 0.656 | 2.261 | 3.878 | % |
-| model_noise | <= 15 | 8.679 | 8.555 | 9.023 | % |
-| model_servo | <= 25 | 3.5 | 4.024 | 2.006 | % |
-| offset_nominal | <= 0.6 | 0.04104 | 0.001809 | 0.08065 | mV |
-| pm_diff_aim | >= 50 | 47.65 | 46.72 | 48.55 | deg |
-| eye_aim | >= 55 | 70.75 | 73.09 | 66.64 | % |
-| bw_aim | >= 7.5 | 10.24 | 9.417 | 8.363 | MHz |
-| peaking_aim | <= 1.2 | 0.0525 | 0.2746 | 0 | dB |
-| idd_corners | <= 300 | 294.1 | 291.5 | 296.3 | uA |
-| trim_zero | >= -6 and <= 6 | 1.039 | 0.4288 | -0.3916 | % |
-| servo_corner_low | >= 1 | 1.693 | 1.635 | 1.746 | kHz |
-| servo_corner_high | <= 8 | 5.69 | 4.912 | 6.719 | kHz |
-| psrr | <= 2.5 | 1.175 | 1.919 | 1.939 | nA/mV |
-| eye_ambient50 | >= 50 | 70.66 | 73.1 | 66.65 | % |
-| wake | <= 600 | 538.5 | 538.6 | 538.5 | us |
+| model_bw_own | >= 7 | 10.49 | 9.324 | 8.437 | MHz |
+| model_bw_1p6 | <= 10 | 0.8115 | 0.1655 | 1.969 | % |
+| model_bw_4p4 | <= 10 | 0.496 | 1.837 | 3.985 | % |
+| model_noise | <= 15 | 8.349 | 7.599 | 10.87 | % |
+| model_servo | <= 25 | 2.757 | 2.688 | 1.464 | % |
+| offset_nominal | <= 0.6 | 0.02587 | 0.05537 | 0.002046 | mV |
+| pm_diff_aim | >= 50 | 48 | 47.01 | 48.52 | deg |
+| eye_aim | >= 55 | 70.49 | 72.94 | 66.83 | % |
+| bw_aim | >= 7.7 | 10.25 | 9.459 | 8.387 | MHz |
+| noise_aim | <= 13.5 | 12.96 | 10.03 | 13.65 | nA |
+| peaking_aim | <= 1.2 | 0.08355 | 0.3116 | 0 | dB |
+| idd_corners | <= 300 | 294.1 | 291.8 | 296 | uA |
+| idd_aim | <= 285 | 294.1 | not held here | not held here | uA |
+| trim_zero | >= -6 and <= 6 | 1.04 | 0.4287 | -0.3916 | % |
+| servo_corner_low | >= 1 | 1.612 | 1.543 | 1.676 | kHz |
+| servo_corner_high | <= 8 | 4.967 | 4.269 | 5.89 | kHz |
+| psrr | <= 2.5 | 1.153 | 2.048 | 1.419 | nA/mV |
+| eye_ambient50 | >= 50 | 70.33 | 72.93 | 66.83 | % |
+| wake | <= 600 | 538.5 | 538.5 | 538.5 | us |
 | wake_ready | <= 0 | 0 | 0 | 0 |  |
-| idd_pd | <= 0.5 | 0.03894 | 0.02431 | 0.2267 | uA |
+| idd_pd | <= 0.5 | 0.03498 | 0.02108 | 0.2249 | uA |
 
 The thinnest margins in that run are the differential phase margin at slow (46.72 degrees, CT code 1), the bandwidth at the cold crossing with low passives (7.05 MHz, doc/crossings.md), the noise at fast (14.13 nA) and the eye at ff, 85 C, 1.7 V with high passives (54.61%). The phase margin and that eye were 45.06 degrees and 50.05% before CT code 1 took a lower boost (doc/failures.md).
 

@@ -64,11 +64,11 @@ Each entry is a case where a block or bench did not work, with its cause and the
 
 ## Noise
 
-- **Noise of 14.13 nA at fast and 14.14 nA at ff, 85 C, 1.7 V with low passives, against the 13.5 nA aim.** The noise budget (doc/noise_budget.md) put a third of the power in the servo's sinks at every corner, and at slow and fast 1.7 to 2.6 nA of the bias cell's vbp noise in the 1 to 10 MHz band, which the photodiode's and the dummy's unequal capacitance at those corners appears to turn differential (at tt, where they match, the same lines give under 0.15 nA). Fixed by three changes that add no current: 6 pF from vbp to avdd at the folding sources, the N sink at two thirds of its replica's current (0.67 uA), and 13 kOhm instead of 11 kOhm under both sinks. The noise is now 12.73, 9.88 and 13.45 nA at tt, slow and fast and at most 13.46 nA at the crossings (`signoff sim` of the noise bench on the extracted blocks, 2026-12-23 at 00:55 to 00:58 UTC).
+- **Noise of 14.13 nA at fast and 14.14 nA at ff, 85 C, 1.7 V with low passives, against the 13.5 nA aim.** The noise budget (doc/noise_budget.md) put a third of the power in the servo's sinks at every corner, and at slow and fast 1.7 to 2.6 nA of the bias cell's vbp noise in the 1 to 10 MHz band, which the photodiode's and the dummy's unequal capacitance at those corners appears to turn differential (at tt, where they match, the same lines give under 0.15 nA). Three changes that add no current went in, of which the N sink's current was taken back later (Servo): 6 pF from vbp to avdd at the folding sources, the N sink at two thirds of its replica's current (0.67 uA), and 13 kOhm instead of 11 kOhm under both sinks. The noise was then 12.73, 9.88 and 13.45 nA at tt, slow and fast and at most 13.46 nA at the crossings (`signoff sim` of the noise bench on the extracted blocks, 2026-12-23 at 00:55 to 00:58 UTC).
 - **Attempt: the N sink's replica and 13 kOhm without the vbp filter.** 12.74, 9.97 and 13.60 nA at tt, slow and fast (`signoff sim`, 2026-12-23 at 00:53 UTC), so fast missed the aim by 0.10 nA until the filter went in.
 - **Attempt: input devices of 200/0.18 um instead of 200/0.25 um**, with the N sink's replica. The shorter pair has more gm/ID and less gate capacitance, and the noise fell to 12.82, 10.14 and 13.65 nA at tt, slow and fast, but part of that was a slower channel: the bandwidth fell to 9.75, 9.08 and 8.02 MHz and the eye to 64.7% at tt and 69.7% at slow, against 10.24, 9.42 and 8.36 MHz and 70.8 and 73.1% in the CI run of 2026-12-22 at 20:49 UTC. The pair's lower gm/gds lets the folding node take signal current, as the pair's own comment warns. Not kept (`signoff sim` of the noise, ac and eye benches, 2026-12-23 at 00:37 to 00:51 UTC). 200/0.15 um gave 12.13 nA at fast on the schematic with the same kind of loss, and was not drawn.
 - **Attempt: a 6.7 pF NMOS capacitor on vbn at the OTA tail.** It took the schematic's noise at fast from 13.05 to 13.00 nA. Too little for a second new row in the core, and a vbn capacitor to avss sits in weak inversion at the slow corner, so it was not built.
-- **The 10 nA stretch row is met at slow only (9.88 nA).** At tt and fast the budget shows no path within the current budget. In the 1 to 10 MHz band, the equalizer's boost of the amplifier's own white noise is 10.13 nA at tt and 10.51 at fast, so even noiseless sinks, servo and bias would leave 10.35 and 11.07 nA over the whole band. Of that, RF1 and RF2 (6.0 nA at tt) are fixed by the 92 dBOhm transimpedance, and the input pair (7.2 nA) halves its share only with twice its 210 uA tail, which the 300 uA supply row cannot carry. The sinks' floor is about 4kT/R at 20 uA, and their degeneration is held under about 13 kOhm by the 50 uA ambient range, with a switched range ruled out (design review, finding N4). The ambient's own shot noise at 20 uA, referred the same way, is 15.1 nA at tt, so the light's noise would exceed a 10 nA receiver anyway. The three changes above are the attempts toward it, with 12.73 nA at tt and 13.45 nA at fast as the best figures.
+- **The 10 nA stretch row is missed at every corner (12.96, 10.03 and 13.65 nA at tt, slow and fast; it was 9.88 nA at slow with the N sink at two thirds of its current).** At tt and fast the budget shows no path within the current budget. In the 1 to 10 MHz band, the equalizer's boost of the amplifier's own white noise is 10.13 nA at tt and 10.51 at fast, so even noiseless sinks, servo and bias would leave 10.35 and 11.07 nA over the whole band. Of that, RF1 and RF2 (6.0 nA at tt) are fixed by the 92 dBOhm transimpedance, and the input pair (7.2 nA) halves its share only with twice its 210 uA tail, which the 300 uA supply row cannot carry. The sinks' floor is about 4kT/R at 20 uA, and their degeneration is held under about 13 kOhm by the 50 uA ambient range, with a switched range ruled out (design review, finding N4). The ambient's own shot noise at 20 uA, referred the same way, is 15.1 nA at tt, so the light's noise would exceed a 10 nA receiver anyway. The changes above are the attempts toward it, with 12.73 nA at tt and 13.45 nA at fast as the best figures, on a design that was not kept.
 
 - **13.60 nA at fast once the noise, headroom and supply changes were joined.** With the weaker common-mode loop of 1.5 uA CMFB tails, the bias cell's share of the 1 to 10 MHz noise at fast rose from 1.51 to 2.08 nA, most of it the vbn reference (xnref). On the schematic at fast a filter on vbn took the noise from 12.85 to 12.73 nA with 1200 um2 of NMOS gate, 12.75 with a 5 pF MIM and 12.78 with 400 um2 of NMOS gate, and a 90 kOhm resistor from iref to vbn in place of 18 kOhm changed nothing (12.85). The 1200 um2 filter is in the bias cell. With it and with five output sinks a side again (Amplifier core), the noise is 13.495 nA at fast and 13.501 nA at ff, 85 C, 1.7 V with low passives on the extracted blocks (`signoff sim` of the noise bench, 2026-12-23 at 03:20 UTC), With the N sink's replica equal to the sink again (Servo), the noise is 13.647 nA at fast and 13.651 nA at that crossing (`signoff sim`, 03:36 UTC), and the 13.5 nA aim is missed by 1.1%.
 

@@ -120,6 +120,32 @@ The other rows moved by little, and where they moved the wrong way they keep the
 
 The servo crosses lower at zero ambient because the P sink stands at 0.67 uA there, and the slow corner's supply rejection depends on the servo's routing by a few tenths of a nA per mV (design failure notes), which the longer sink resistors and the wider replica moved. The core grew from 31,338 to 37,368 um2 with the filter, and the servo from 207,330 to 209,350 um2; both pass their own configurations (`signoff run signoff/core.toml` and `signoff/servo.toml`, 2026-12-23 at 00:59 UTC, with core gain 37.79 dB at fast and a servo offset of 0.358 mV worst).
 
+## The design as it stands
+
+Two of the changes above did not stay as they were. The N sink at two thirds of its replica's current slowed the servo at low ambient so much that ready rose before the output settled after the first power-up at slow, and its replica is the sink again; and the output sinks, cut to four a side for the supply in the same round, are five a side again, because one mismatch sample settled with the servo off (design failure notes, Servo and Amplifier core). A filter of 1200 um2 of NMOS gate on vbn in the bias cell was added. The budget of the design as it stands, from the noise bench in the CI run of CIRUN (commit 4eed08a), extracted, in nA rms input-referred:
+
+| block | tt, 10 kHz to 1 MHz | tt, 1 to 10 MHz | slow, 10 kHz to 1 MHz | slow, 1 to 10 MHz | fast, 10 kHz to 1 MHz | fast, 1 to 10 MHz |
+|---|---|---|---|---|---|---|
+| OTA input pair | 0.47 | 7.22 | 0.41 | 5.72 | 0.55 | 7.19 |
+| OTA tail | 0.05 | 0.02 | 0.07 | 0.25 | 0.10 | 0.40 |
+| folding sources | 0.10 | 2.80 | 0.08 | 2.03 | 0.13 | 3.00 |
+| cascodes | 0.01 | 0.26 | 0.01 | 0.19 | 0.01 | 0.28 |
+| output sinks | 0.05 | 1.58 | 0.04 | 1.19 | 0.06 | 1.65 |
+| CMFB | 0.06 | 0.02 | 0.10 | 0.39 | 0.14 | 0.57 |
+| RF1 and RF2 | 0.93 | 6.00 | 0.78 | 4.38 | 1.09 | 6.46 |
+| RT string and switches | 0.08 | 2.17 | 0.07 | 1.65 | 0.10 | 2.36 |
+| leads | 0.07 | 0.35 | 0.07 | 0.29 | 0.08 | 0.39 |
+| output resistor | 0.01 | 0.44 | 0.01 | 0.29 | 0.02 | 0.51 |
+| servo input resistors and amplifier | 1.16 | 0.14 | 0.77 | 0.10 | 1.81 | 0.15 |
+| P sink | 1.42 | 6.47 | 1.19 | 5.13 | 1.68 | 6.60 |
+| N sink | 0.72 | 3.81 | 0.63 | 2.91 | 0.80 | 3.99 |
+| bias | 1.67 | 0.05 | 1.32 | 0.63 | 2.41 | 0.88 |
+| input ties and vpd filter | 0.00 | 0.00 | 0.01 | 0.03 | 0.03 | 0.15 |
+| all devices | 2.79 | 12.65 | 2.22 | 9.78 | 3.75 | 13.12 |
+| ambient shot noise (not in the sum) | 2.59 | 14.97 | 2.63 | 14.04 | 2.56 | 13.30 |
+
+The whole band gives 12.96, 10.03 and 13.65 nA at tt, slow and fast. Against the budget above the N sink's 1 to 10 MHz share rose from 3.32 to 3.81 nA at tt with its current, and the bias block's fell from 1.51 to 0.88 nA at fast with the vbn filter. The 13.5 nA aim is missed by about 1% at fast and at ff, 85 C, 1.7 V with low passives, and stands in the pending list with that figure.
+
 ## The 10 nA stretch row
 
-The stretch row is met at slow (9.88 nA) and missed at tt and fast. With noiseless sinks, servo and bias the whole band would still hold 10.35 nA at tt and 11.07 at fast, most of it RF1 and RF2, which the transimpedance fixes, and the input pair, which needs twice its current to halve its share. The analysis and the attempts are in the design failure notes.
+The stretch row was met at slow (9.88 nA) with the N sink at two thirds of its current, and is missed at every corner as the design stands (10.03 nA at slow). With noiseless sinks, servo and bias the whole band would still hold 10.35 nA at tt and 11.07 at fast, most of it RF1 and RF2, which the transimpedance fixes, and the input pair, which needs twice its current to halve its share. The analysis and the attempts are in the design failure notes.
