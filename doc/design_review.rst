@@ -294,8 +294,8 @@ Findings on margin, noise and the CI time
 The rows below were raised against the channel whose every row was met with the
 core, bias cell and servo extracted, but with several margins of a few percent,
 and against a CI run on another 8-core machine that ran past signoff's time-out.
-Figures name the run that gave them; FINALRUN is the CI run of the design as it
-stands.
+Figures name the run that gave them; the design as it stands was run in the CI
+run of 2026-12-23 at 04:06 UTC (commit 4eed08a).
 
 .. list-table::
    :header-rows: 1
@@ -316,7 +316,8 @@ stands.
        run; the offset runs skip the direct iteration (failure notes, Benches).
      - ``tools/ci_times.py`` prints each configuration's time and its slowest
        run at the end of ``make test``; its test, ``tests/test_ci_times.py``.
-       The slowest runs of FINALRUN are in the failure notes.
+       The slowest runs of the CI run of 2026-12-23 at 04:06 UTC are in
+       the failure notes, and the CI time stands in ``signoff/pending``.
    * - S2
      - The noise stood at 13.2, 10.33 and 14.13 nA at tt, slow and fast, 6% under
        its limit at fast, with no budget to say where it came from.

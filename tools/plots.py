@@ -135,7 +135,7 @@ def plot_noise(spec, out):
 CORNERS = ("tt", "slow", "fast")
 AMBIENT = "2e-05"
 # the wake-up after a power-down in which the ambient rose
-WAKE_CASE = "1.0"
+WAKE_CASE = 1
 
 
 def main():

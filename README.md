@@ -69,9 +69,9 @@ Worst figure of each row at each corner, with the drawn core, bias cell and serv
 | wake_ready | <= 0 | 0 | 0 | 0 |  |
 | idd_pd | <= 0.5 | 0.03498 | 0.02108 | 0.2249 | uA |
 
-The thinnest margins in that run are the differential phase margin at slow (46.72 degrees, CT code 1), the bandwidth at the cold crossing with low passives (7.05 MHz, doc/crossings.md), the noise at fast (14.13 nA) and the eye at ff, 85 C, 1.7 V with high passives (54.61%). The phase margin and that eye were 45.06 degrees and 50.05% before CT code 1 took a lower boost (doc/failures.md).
+The thinnest margins in that run are the differential phase margin at ss, -40 C, 1.7 V with low passives (45.96 degrees, CT code 1, doc/crossings.md) and at slow (47.01 degrees), the bandwidth at ff, -40 C, 1.7 V with low passives (7.22 MHz), the noise at fast and at ff, 85 C, 1.7 V with low passives (13.65 nA against 15) and the supply current at fast (296.0 uA against 300).
 
-The design aims for margin (50 degrees, an eye of 55%, 7.5 MHz and 1.2 dB at every corner and crossing) are rows of both configurations. Peaking is met everywhere, the eye everywhere but at ff, 85 C, 1.7 V with high passives; the phase margin and the bandwidth aims are not, and stand in `signoff/pending` with their best figures. The attempts are in doc/failures.md.
+The design aims for margin (50 degrees, an eye of 55%, 7.7 MHz, 1.2 dB and 13.5 nA at every corner and crossing, and 285 uA at tt) are rows of both configurations. Peaking and the eye are met everywhere; the phase margin, bandwidth, noise and supply aims are not, and stand in `signoff/pending` with their best figures. The attempts are in doc/failures.md; the noise budget (doc/noise_budget.md) and the output node's capacitance budget (doc/margin.md) say where the noise and the phase margin go.
 
 ![Equalized response and CT code 0](doc/plots/ac_response.png)
 
@@ -81,13 +81,13 @@ Both plots are from the run above, at the typical corner with 20 uA of ambient l
 
 ## Layout
 
-Each drawn block is placed and wired by a gdstk script from kit devices made by Magic's generators, and the bias cell and the servo are drawn from their schematics' sizes (doc/layout.md). `make layout` writes the GDS of all three under build/gds; no GDS or extraction output is committed.
+Each drawn block is placed and wired by a gdstk script from kit devices made by Magic's generators, and the bias cell and the servo are drawn from their schematics' sizes (doc/layout.md). `make layout` writes the GDS of all three under build/gds; no GDS or extraction output is committed. The areas are signoff's figures in the CI run of 2026-12-23 at 04:06 UTC.
 
 | block | size | area | its own configuration |
 |---|---|---|---|
-| core (OTA, CMFB, both T-networks) | 233.0 x 134.5 um | 31,338 um2 | `signoff/core.toml`: DRC, LVS, open-loop gain at 1 kHz |
-| bias cell | 94.6 x 77.3 um | 7,317 um2 | `signoff/bias.toml`: DRC, LVS, mirror error |
-| servo | 661.6 x 313.4 um | 207,330 um2 | `signoff/servo.toml`: DRC, LVS, input offset over 30 samples |
+| core (OTA with its vbp filter, CMFB, both T-networks) | 233.0 x 160.4 um | 37,368 um2 | `signoff/core.toml`: DRC, LVS, open-loop gain at 1 kHz |
+| bias cell (with its vbn filter) | 159.3 x 78.2 um | 12,449 um2 | `signoff/bias.toml`: DRC, LVS, mirror error |
+| servo | 653.3 x 317.8 um | 207,580 um2 | `signoff/servo.toml`: DRC, LVS, input offset over 30 samples |
 
 ![Core layout](doc/plots/core_layout.png)
 
@@ -102,7 +102,7 @@ Two commands do everything on a fresh machine:
 - `make signoff` runs every bench at every corner and prints the specification table.
 - `make test` compiles the Verilog-A model, runs the Python tests (pytest), draws the core, the bias cell and the servo, then runs `signoff run` on each configuration in `signoff/`: `iritia.toml` (every row of the specification and the project's rows, with the extracted core, bias cell and servo, the model, the sequencer's benches and its flow), `crossings.toml` (the crossings and mid-step cases), `core.toml`, `bias.toml` and `servo.toml` (each drawn block alone, kind analog).
 
-`.ci/run` installs what these need (Python packages into `.pydeps` inside the clone; ngspice, Magic, netgen and KLayout from Debian where missing) and calls `make test`. The last CI run on a clean clone (2026-12-22, 20:49 UTC, commit 2caab7d) took 26 min 13 s of wall time on 8 cores and ended in SIGNOFF PASS for core, bias and servo and SIGNOFF OPEN for iritia and crossings, whose only failed items are the margin aims in `signoff/pending`. The sequencer's gate-level netlist runs where its state moves (startup, wake), in psrr and in the ac bench at every corner of both configurations; the other benches tie its outputs to the reset levels, with the reason beside each bench in `signoff/`. `python3 tools/ci_times.py build/signoff/NAME` prints where a run's time went.
+`.ci/run` installs what these need (Python packages into `.pydeps` inside the clone; ngspice, Magic, netgen and KLayout from Debian where missing) and calls `make test`. The CI run on a clean clone of 2026-12-23 at 04:06 UTC (commit 4eed08a) took 85 min of wall time on 8 cores, with the model's PRBS15 and trim-sweep records running beside it for part of the time, and ended in SIGNOFF PASS for core, bias and servo and SIGNOFF OPEN for iritia; crossings failed only because the eye aim, then on the pending list, was met. The pending list was corrected, and `signoff run signoff/crossings.toml` alone on a clean clone of commit CI2COMMIT gave CI2VERDICT. The CI time is over its 30 minute aim and stands in `signoff/pending`. The sequencer's gate-level netlist runs where its state moves (startup, wake), in psrr and in the ac bench at every corner of both configurations; the other benches tie its outputs to the reset levels, with the reason beside each bench in `signoff/`. `python3 tools/ci_times.py build/signoff/NAME` prints where a run's time went.
 
 The project needs `signoff`, the sign-off command of this design flow. It judges every row of the specification from the project's own benches. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed items, all of which are listed in `signoff/pending`.
 
@@ -139,4 +139,4 @@ Other targets:
 
 ## Status
 
-Every part of the specification is built. In the last CI run (2026-12-22, 20:49 UTC) every row of the specification and every project row is met with the core, bias cell and servo extracted, every planted fault is caught, and the core, bias and servo configurations pass. `signoff/pending` holds the margin aims not reached (phase margin, bandwidth and the one eye named above) and the headroom under 100 mV at two crossings. The stretch row zt_flat50 is met; noise_stretch is missed and gates nothing.
+Every part of the specification is built. In the CI run of 2026-12-23 at 04:06 UTC every row of the specification and every project row is met with the core, bias cell and servo extracted, every planted fault is caught, and the core, bias and servo configurations pass. Every current source, cascode and amplifying device keeps 100 mV or more above saturation at every corner, crossing and mid-step case (doc/headroom.md). `signoff/pending` holds the margin aims not reached (phase margin, bandwidth at the cold crossings, noise and the supply at tt) and the CI time. The stretch row zt_flat50 is met; noise_stretch is missed at every corner and gates nothing.

@@ -29,16 +29,16 @@ In the design as it stands, with five-finger cascode units and five sinks a side
 
 ## Pole by corner
 
-The load is computed for the highest-boost code of CT 1 (RT 3), where the phase margin is least, and for the code that the trim picks. The margin and its crossing are the worst of the sixteen codes in the loops bench.
+The load and pole are computed for the variant's capacitance above, for the highest-boost code of CT 1 (RT 3), where the phase margin is least, and for the code that the trim picks. The margin is the worst of the sixteen codes in the loops bench in the CI run of 2026-12-23 at 04:06 UTC, on the design as it stands, over 0 and 20 uA of ambient at the sign-off corners and at 20 uA at the crossings.
 
-| corner | load, RT 3 CT 1 (kOhm) | pole (MHz) | trimmed code | pole at trimmed code (MHz) | worst pm_diff (deg) | at code | crossing (MHz) |
-|---|---|---|---|---|---|---|---|
-| tt | 18.9 | 22.3 | RT 2 CT 2 | 23.0 | PM_TT |
-| slow | 21.1 | 18.4 | RT 2 CT 1 | 18.2 | PM_SLOW |
-| fast | 16.5 | 28.0 | RT 1 CT 3 | 28.7 | PM_FAST |
-| cold_rlow | 16.2 | 28.5 | RT 0 CT 3 | 28.9 | PM_COLD |
-| slow_rclow | 15.9 | 28.9 | RT 0 CT 3 | 29.2 | PM_SRCLOW |
-| fast_hot_low_rchigh | 21.9 | 17.8 | RT 3 CT 1 | 17.8 | PM_FHLR |
+| corner | load, RT 3 CT 1 (kOhm) | pole (MHz) | trimmed code | pole at trimmed code (MHz) | worst pm_diff (deg) | at code |
+|---|---|---|---|---|---|---|
+| tt | 18.9 | 22.3 | RT 2 CT 2 | 23.0 | 48.00 | RT 3 CT 1 |
+| slow | 21.1 | 18.4 | RT 2 CT 1 | 18.2 | 47.01 | RT 3 CT 1 |
+| fast | 16.5 | 28.0 | RT 1 CT 3 | 28.7 | 48.52 | RT 3 CT 2 |
+| cold_rlow | 16.2 | 28.5 | RT 0 CT 3 | 28.9 | 46.90 | RT 3 CT 1 |
+| slow_rclow | 15.9 | 28.9 | RT 0 CT 3 | 29.2 | 45.96 | RT 3 CT 1 |
+| fast_hot_low_rchigh | 21.9 | 17.8 | RT 3 CT 1 | 17.8 | 50.43 | RT 3 CT 1 |
 
 At slow the pole alone takes about 35 degrees at the crossing. With low passives the pole sits near 29 MHz, but the loop crosses near 16 MHz, since RF and RT are 18% lower and the cold input pair has its highest gm, so the pole still takes about 29 degrees and the T-network's pole and the folding node take the rest. Each 10 fF less on the outputs raises the pole by about 2.5%, worth about 0.5 degree at slow.
 

@@ -122,7 +122,7 @@ The servo crosses lower at zero ambient because the P sink stands at 0.67 uA the
 
 ## The design as it stands
 
-Two of the changes above did not stay as they were. The N sink at two thirds of its replica's current slowed the servo at low ambient so much that ready rose before the output settled after the first power-up at slow, and its replica is the sink again; and the output sinks, cut to four a side for the supply in the same round, are five a side again, because one mismatch sample settled with the servo off (design failure notes, Servo and Amplifier core). A filter of 1200 um2 of NMOS gate on vbn in the bias cell was added. The budget of the design as it stands, from the noise bench in the CI run of CIRUN (commit 4eed08a), extracted, in nA rms input-referred:
+Two of the changes above did not stay as they were. The N sink at two thirds of its replica's current slowed the servo at low ambient so much that ready rose before the output settled after the first power-up at slow, and its replica is the sink again; and the output sinks, cut to four a side for the supply in the same round, are five a side again, because one mismatch sample settled with the servo off (design failure notes, Servo and Amplifier core). A filter of 1200 um2 of NMOS gate on vbn in the bias cell was added. The budget of the design as it stands, from the noise bench in the CI run of 2026-12-23 at 04:06 UTC (commit 4eed08a), extracted, in nA rms input-referred:
 
 | block | tt, 10 kHz to 1 MHz | tt, 1 to 10 MHz | slow, 10 kHz to 1 MHz | slow, 1 to 10 MHz | fast, 10 kHz to 1 MHz | fast, 1 to 10 MHz |
 |---|---|---|---|---|---|---|
