@@ -66,7 +66,7 @@ xsrcp24 foldp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 
 * all 48 units together, and the photodiode and dummy capacitances part at the slow
 * and fast corners turn that common mode into differential noise.
 xcvbp avdd vbp avdd avdd sky130_fd_pr__pfet_01v8 w=180 l=4 nf=18 ad=26.1 as=26.1 pd=198 ps=198
-* common-mode share, about 3 uA per unit at balance
+* common-mode share, about 2.5 uA per unit at balance
 xcmcn1 foldn cmc avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xcmcn2 foldn cmc avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xcmcn3 foldn cmc avdd avdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
