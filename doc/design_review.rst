@@ -384,8 +384,11 @@ run of 2026-12-23 at 04:06 UTC (commit 4eed08a).
      - The trim sweep and PRBS15 records predated the T-network change, and the
        PRBS15 record left out the light's own shot noise.
      - moderate
-     - Both rerun on the design as it stands; the PRBS15 record adds 2qI of the
-       20 uA ambient and states the sensitivity in both bands.
+     - The PRBS15 record is rerun on the design as it stands, adds 2qI of the
+       20 uA ambient and states the sensitivity in both bands. The trim sweep
+       was started on the design as it stands at 03:42 UTC and its transistor
+       check had not ended at 06:20 UTC, so doc/trim_sweep.md is still the
+       record of 2026-12-22, before the T-network change.
      - ``make trim-sweep`` (doc/trim_sweep.md) and ``make prbs15``
        (doc/prbs15.md), records too long for CI, each naming its run;
        ``tests/test_model_tools.py`` checks the shot-noise density.

@@ -128,7 +128,7 @@ The figures marked extracted were simulated with the drawn core, bias cell and s
 
 ## Typical curves
 
-The curves come from the same runs as the table above, the PRBS15 eyes and the trim sweep from the model (doc/prbs15.md, doc/trim_sweep.md).
+The curves come from the same runs as the table above, the PRBS15 eyes and the trim sweep from the model (doc/prbs15.md, doc/trim_sweep.md). The trim sweep is the record of 2026-12-22, made before the T-network change; its rerun on the design as it stands had not finished when this sheet was made.
 
 ![Equalized response at typical, and CT code 0](plots/ac_response.png)
 
