@@ -25,7 +25,7 @@ def test_plots_are_written(tmp_path):
     shutil.copy(ROOT / "benches" / "prbs7.inc", eye_run / "prbs7.inc")
     run_ngspice("eye_twopole.sp", eye_run)
 
-    wake_run = spec / "wake" / "tt_wakecase_1.0"
+    wake_run = spec / "wake" / "tt_wakecase_1"
     wake_run.mkdir(parents=True)
     vod, ready, _ = known_case(PD[1], 40e-6, 340e-6)
     write_case(wake_run, vod, ready, pulse(*PD))
