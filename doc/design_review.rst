@@ -411,3 +411,21 @@ run of 2026-12-23 at 04:06 UTC (commit 4eed08a).
        13 kOhm, held under the value at which the servo lets go at 50 uA.
      - Stretch row zt_flat50 and project row eye_ambient50 (35 and 50 uA) at
        every corner.
+   * - N1
+     - A type-2 servo could miss the wake and start-up rows (design review of
+       the plan, section on noise, margin, flicker and the macro).
+     - serious
+     - Not built: the servo is still first-order.
+     - None yet; listed in ``signoff/pending``.
+   * - N2
+     - A flicker row in nA per uA that does not protect the eye (same
+       section).
+     - serious
+     - Not built: no flicker bench or row yet.
+     - None yet; listed in ``signoff/pending``.
+   * - N5
+     - A drawn macro either closes the loop-break pins or leaves the inputs
+       ideal (same section).
+     - serious
+     - Not built: ``iritia_channel`` joins the drawn blocks as a schematic.
+     - None yet; listed in ``signoff/pending``.
