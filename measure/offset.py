@@ -2,8 +2,8 @@
 # supply, and within the OTA's own offset of each other. A failed operating point
 # can leave the servo off with inp pulled up to vpd, where the output offset is
 # meaningless. Such a run prints, in place of the output offset, how far its inputs
-# stand from the working state, in mV: at least 20 mV, over thirty times the offset
-# row's limit, so the row fails at that run.
+# stand from the working state, in mV, and never less than the 20 mV spread of the
+# check, over thirty times the offset row's limit, so the row fails at that run.
 INPUT_WINDOW = (0.35, 0.70)
 INPUT_SPREAD = 20e-3
 
@@ -22,7 +22,8 @@ def state_errors(inp, inn, avdd, window=INPUT_WINDOW, spread=INPUT_SPREAD):
 
 def state_error_mv(inp, inn, avdd, window=INPUT_WINDOW):
     """How far the settled inputs stand from a working channel's, in mV: the larger of
-    their distance from each other and the farther one's distance outside the window."""
+    their distance from each other and the farther one's distance outside the window,
+    and at least the spread that the state check allows."""
     low, high = window[0] * avdd, window[1] * avdd
     outside = max(max(low - value, value - high, 0.0) for value in (inp, inn))
-    return max(abs(inp - inn), outside) * 1e3
+    return max(abs(inp - inn), outside, INPUT_SPREAD) * 1e3

@@ -72,3 +72,10 @@ def test_truncated_raw_file_fails(tmp_path):
     raw.write_bytes(raw.read_bytes()[:-100])
     run = run_post("offset", tmp_path)
     assert run.returncode != 0
+
+
+def test_inputs_just_out_of_range_still_fail(tmp_path):
+    # 1 mV over the window's top still fails the row by the check's 20 mV
+    write_case(tmp_path, 0.1e-3, inp=0.70 * AVDD + 1e-3, inn=0.70 * AVDD + 1e-3)
+    run = run_post("offset", tmp_path)
+    assert figures(run.stdout)["vod_abs_mv"] == pytest.approx(20.0)
