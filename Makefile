@@ -47,6 +47,7 @@ layout:
 	python3 layout/iritia_core.py build/gds/iritia_core.gds
 	python3 layout/bias.py build/gds/iritia_bias.gds
 	python3 layout/servo.py build/gds/iritia_servo.gds
+	python3 layout/tnet.py build/gds/iritia_tnet.gds
 
 prbs:
 	python3 tools/prbs_pwl.py > benches/prbs7.inc
@@ -63,7 +64,7 @@ crossings: layout
 # Saturation margin of every current source from an operating point, on the
 # schematic, at the sign-off corners and the crossings.
 HEADROOM_CORNERS := tt slow fast
-CROSSING_CORNERS := slow_hot fast_cold fast_hot_low fast_hot_low_rchigh slow_rclow fast_rchigh cold_rlow \
+CROSSING_CORNERS := slow_hot fast_cold fast_hot_low fast_hot_low_rchigh slow_rclow fast_rchigh cold_rlow tt_hot \
 	tt_mid_below tt_mid_above slow_mid_below slow_mid_above fast_mid_below fast_mid_above
 headroom:
 	mkdir -p build/headroom

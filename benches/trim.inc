@@ -5,8 +5,8 @@
 * sequencer's standard cells make slow to find, is solved twice and not once a code.
 * The trim picks the code whose zero is nearest the LED pole fled in log frequency
 * and sets the channel's code sources vrt0 vrt1 vct0 vct1, which the including
-* deck must have. The extracted core holds no T-network subcircuit, so the
-* schematic comes from here.
+* deck must have. The copies are the T-network as drawn in the core, extracted as
+* a cell of its own; a schematic run takes the schematic below instead.
 .include $ROOT/cells/iritia_tnet.spice
 vtrim_supply trim_vdd_node 0 dc {vdd}
 vtrim_high trim_high 0 dc {vdd}

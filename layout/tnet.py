@@ -172,7 +172,7 @@ def tnet_cell():
     # RT STRING
     ends = {}
     top = j_top - 2.4
-    for name in ("rtb", "rts1", "rts2", "rtx"):
+    for name in ("rtb", "rts1", "rts2", "rtx", "rty"):
         size = sizes["x" + name]
         device = kit.res_high_po(size["w"], size["l"], viagl=100, viagr=100)
         terminals = kit.res_terminals(device)
@@ -188,13 +188,14 @@ def tnet_cell():
     kit.via_stack(cell, "met1", "met3", k_pad[0], k_pad[1], k_pad[2], k_pad[3])
     kit.rect(cell, "met3", K_BUS, k_pad[1], k_pad[2], k_pad[3])
 
-    # series links r1, r2 and b across the ring edges
+    # series links r1, r2, b and y across the ring edges
     r1 = (ends["rts1"][1][0], ends["rts1"][1][1], ends["rts1"][1][2], ends["rtb"][0][3])
     r2 = (ends["rts2"][1][0], ends["rts2"][1][1], ends["rts2"][1][2], ends["rts1"][0][3])
     b = (ends["rtx"][1][0], ends["rtx"][1][1], ends["rtx"][1][2], ends["rts2"][0][3])
-    for link in (r1, r2, b):
+    y_link = (ends["rty"][1][0], ends["rty"][1][1], ends["rty"][1][2], ends["rtx"][0][3])
+    for link in (r1, r2, b, y_link):
         kit.rect(cell, "met1", *link)
-    bottom_end = ends["rtx"][0]
+    bottom_end = ends["rty"][0]
     kit.rect(cell, "met1", RT_X - 1.385, bottom_end[1], bottom_end[2], bottom_end[1] + 0.6)
 
     # RT switches: swr0 across rts1, swr1 across rts2
@@ -230,33 +231,55 @@ def tnet_cell():
         kit.rect(cell, "met3", bus, cy - 0.2, bus + BUS_WIDTH, rail[1])
         kit.port(cell, net, "met3", bus, rail[0], bus + BUS_WIDTH, rail[1])
 
-    # RTX SWITCH
-    # One finger beside RTX: the drain strip rises on met2 to b, the source goes to the
-    # ring. The gate goes west on met2 under K to the ct1 bus, just above C1's k route.
-    size = sizes["xswx"]
-    device = kit.nfet(size["w"], size["l"], 1, viagl=100, viagr=100)
-    pad = kit.mos_terminals(device)["gates_bottom"][0]
-    y = switches[-1][1] - 0.4 + 0.7 - (pad[1] + pad[3]) / 2
-    kit.place(cell, device, RT_SWITCH_X, y)
-    terminals = moved(kit.mos_terminals(device), RT_SWITCH_X, y)
-    rings += terminals["ring_met1"]
-    drain, source = terminals["strips"]
-    # lower part of b only, since swr1's source lands on its upper part
-    landing = (b[1], b[1] + 1.7)
-    strip_vias(cell, drain, drain[3] - 1.7, drain[3] - 0.2)
-    kit.rect(cell, "met2", drain[0] - 0.07, drain[3] - 1.7, drain[2] + 0.07, landing[1])
-    kit.via_stack(cell, "met1", "met2", b[0], landing[0], b[2], landing[1])
-    kit.rect(cell, "met2", b[0], landing[0], drain[2] + 0.07, landing[1])
-    ring = max(terminals["ring_met1"], key=lambda bar: bar[2])
-    kit.rect(cell, "met1", source[0], source[1] + 0.2, ring[2], source[1] + 1.9)
-    pad = terminals["gates_bottom"][0]
-    cx, cy = (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2
-    kit.via_point(cell, "met1", "met2", cx, cy, long="x")
-    kit.rect(cell, "met2", CT1_BUS, cy - 0.13, cx, cy + 0.13)
-    kit.via_stack(cell, "met2", "met3", CT1_BUS, cy - 0.2, CT1_BUS + BUS_WIDTH, cy + 0.2, long="x")
-    ct1_low = cy - 0.2
-    spare = terminals["gates_top"][0]
-    kit.rect(cell, "met1", spare[0], spare[1], spare[2], spare[3] + 0.1)
+    # RTX AND RTY SWITCHES
+    # One finger beside each resistor: the drain strip rises on met2 to the link
+    # above, the source comes down on met2 to y (RTX's switch) or goes to the ring
+    # (RTY's switch). The gates go west on met2 under K to the ct1 and ct0 buses;
+    # RTX's switch sits just above C1's k route.
+    def bottom_switch(name, y, upper, bus):
+        size = sizes[name]
+        device = kit.nfet(size["w"], size["l"], 1, viagl=100, viagr=100)
+        kit.place(cell, device, RT_SWITCH_X, y)
+        terminals = moved(kit.mos_terminals(device), RT_SWITCH_X, y)
+        rings.extend(terminals["ring_met1"])
+        drain, source = terminals["strips"]
+        # lower part of the link above only, since the switch over it lands on its upper part
+        landing = (upper[1], upper[1] + 1.7)
+        strip_vias(cell, drain, drain[3] - 1.7, drain[3] - 0.2)
+        kit.rect(cell, "met2", drain[0] - 0.07, min(drain[3] - 1.7, landing[0]), drain[2] + 0.07, max(drain[3] - 0.2, landing[1]))
+        kit.via_stack(cell, "met1", "met2", upper[0], landing[0], upper[2], landing[1])
+        kit.rect(cell, "met2", upper[0], landing[0], drain[2] + 0.07, landing[1])
+        pad = terminals["gates_bottom"][0]
+        cx, cy = (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2
+        kit.via_point(cell, "met1", "met2", cx, cy, long="x")
+        kit.rect(cell, "met2", bus, cy - 0.13, cx, cy + 0.13)
+        kit.via_stack(cell, "met2", "met3", bus, cy - 0.2, bus + BUS_WIDTH, cy + 0.2, long="x")
+        spare = terminals["gates_top"][0]
+        kit.rect(cell, "met1", spare[0], spare[1], spare[2], spare[3] + 0.1)
+        return terminals, source, cy - 0.2
+
+    pad = kit.mos_terminals(kit.nfet(sizes["xswx"]["w"], sizes["xswx"]["l"], 1, viagl=100, viagr=100))["gates_bottom"][0]
+    x_terminals, x_source, ct1_low = bottom_switch("xswx", switches[-1][1] - 0.4 + 0.7 - (pad[1] + pad[3]) / 2, b, CT1_BUS)
+    # RTY's switch under RTX's, its drain landing on the lower part of y and RTX's
+    # source on the upper part
+    y_top = min(x_terminals["ring"][1], y_link[3] - 1.9) - 0.5
+    probe = kit.mos_terminals(kit.nfet(sizes["xswy"]["w"], sizes["xswy"]["l"], 1, viagl=100, viagr=100))
+    y_terminals, y_source, ct0_low = bottom_switch("xswy", y_top - probe["ring"][3] - 0.2, y_link, CT0_BUS)
+    drawn |= {"xswx", "xswy"}
+
+    # RTX's source to the upper part of y, down the east side of the ring, since the
+    # gate route leaves under the device
+    upper = (y_link[3] - 1.7, y_link[3])
+    riser = x_terminals["ring"][2] + 0.2
+    strip_vias(cell, x_source, x_source[1] + 0.2, x_source[1] + 1.9)
+    kit.rect(cell, "met2", x_source[0] - 0.07, x_source[1] + 0.2, riser + 0.4, x_source[1] + 1.9)
+    kit.rect(cell, "met2", riser, upper[0], riser + 0.4, x_source[1] + 1.9)
+    kit.via_stack(cell, "met1", "met2", y_link[0], upper[0], y_link[2], upper[1])
+    kit.rect(cell, "met2", y_link[0], upper[0], riser + 0.4, upper[1])
+
+    # RTY's source to the ring
+    ring = max(y_terminals["ring_met1"], key=lambda bar: bar[2])
+    kit.rect(cell, "met1", y_source[0], y_source[1] + 0.2, ring[2], y_source[1] + 1.9)
 
     # FEEDBACK RESISTORS
     # RF1 and RF2 are alike, drawn side by side in one guard ring
@@ -279,7 +302,7 @@ def tnet_cell():
 
     # CODE BUSES
     for net, bus in (("ct0", CT0_BUS), ("ct1", CT1_BUS)):
-        low = switches[-1][1] - 3.0 if net == "ct0" else min(switches[-1][1] - 3.0, ct1_low)
+        low = min(switches[-1][1] - 3.0, ct0_low if net == "ct0" else ct1_low)
         kit.rect(cell, "met3", bus, low, bus + BUS_WIDTH, rail[1])
         kit.port(cell, net, "met3", bus, rail[0], bus + BUS_WIDTH, rail[1])
 
@@ -436,7 +459,7 @@ def tnet_cell():
 
     # The schematic may hold parts that this script does not draw yet; LVS fails on
     # them, and the list says why.
-    drawn |= {"xrf1", "xrf2", "xrtb", "xrts1", "xrts2", "xrtx", "xswr0", "xswr1", "xswx"}
+    drawn |= {"xrf1", "xrf2", "xrtb", "xrts1", "xrts2", "xrtx", "xrty", "xswr0", "xswr1"}
     missing = sorted(set(sizes) - drawn)
     if missing:
         print("iritia_tnet: not drawn: " + " ".join(missing), file=sys.stderr)

@@ -88,7 +88,7 @@ BLOCKS = (
 CELLS = {"xcore": "iritia_core", "xservo": "iritia_servo", "xbias": "iritia_bias"}
 P_SINK_NETS = {"snkp", "snkps", "snkpr", "gatep", "outh"}
 N_SINK_NETS = {"snkn", "snkns", "snknr", "gaten", "nref", "nrefs", "nrefr", "nrefh"}
-TNET_RT = re.compile(r"xtnet[pn]_(k|r1|r2|b|c0|c1|c2)$")
+TNET_RT = re.compile(r"xtnet[pn]_(k|r1|r2|b|y|c0|c1|c2)$")
 TNET_LEAD = re.compile(r"xtnet[pn]_pl[abm]$")
 UNNAMED = re.compile(r"net_")
 

@@ -13,7 +13,7 @@ On the extracted core the devices are Magic's fingers and segments. The post rea
 | output sinks | on vcn |
 | CMFB | on cmo or a CMFB net |
 | RF1 and RF2 | resistors on a T-network's J and an input or output |
-| RT string and switches | on a T-network's k, r1, r2, b, c0, c1 or c2 |
+| RT string and switches | on a T-network's k, r1, r2, b, y, c0, c1 or c2 |
 | leads | on the code-0 lead's switch nets |
 | output resistor | the resistor between outp and outn |
 | servo input resistors and amplifier | every servo device not in a sink |
