@@ -294,8 +294,8 @@ Findings on margin, noise and the CI time
 The rows below were raised against the channel whose every row was met with the
 core, bias cell and servo extracted, but with several margins of a few percent,
 and against a CI run on another 8-core machine that ran past signoff's time-out.
-Figures name the run that gave them; the design as it stands was run in the CI
-run of 2026-12-23 at 04:06 UTC (commit 4eed08a).
+Figures name the run that gave them; where a row names none, it is the CI run
+of 2026-12-23 at 04:06 UTC (commit 4eed08a), before CT code 2 took RTY (S9).
 
 .. list-table::
    :header-rows: 1
@@ -392,6 +392,12 @@ run of 2026-12-23 at 04:06 UTC (commit 4eed08a).
      - ``make trim-sweep`` (doc/trim_sweep.md) and ``make prbs15``
        (doc/prbs15.md), records too long for CI, each naming its run;
        ``tests/test_model_tools.py`` checks the shot-noise density.
+   * - S9
+     - 15.09 nA of noise at tt, 85 C, 1.9 V, where the drawn network trims to
+       RT 3, CT 2 (boost 2.74).
+     - serious
+     - RTY caps CT code 2's boost at 2.56; the trim reads the drawn network.
+     - Crossing tt_hot, row noise.
    * - N3
      - The noise stretch row (10 nA) is not reachable by the sinks alone
        (design review of the plan, section on noise, margin, flicker and the

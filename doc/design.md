@@ -11,7 +11,7 @@ The channel is built from the blocks below, one hand-written subcircuit each. Th
 | `iritia_core` | cells/iritia_core.spice | the drawn core: OTA, CMFB and both T-networks |
 | `iritia_ota` | cells/iritia_ota.spice | fully differential folded cascode, NMOS input pair |
 | `iritia_cmfb` | cells/iritia_cmfb.spice | differential-difference pair, vcm from a 0.56 avdd divider that power-down opens |
-| `iritia_tnet` | cells/iritia_tnet.spice | RF1, RF2, leads across each, CT code 0 lead, three CT segments, RT base and two binary segments, and RTX under them for CT code 1 |
+| `iritia_tnet` | cells/iritia_tnet.spice | RF1, RF2, leads across each, CT code 0 lead, three CT segments, RT base and two binary segments, and RTX and RTY under them for CT codes 1 and 2 |
 | `iritia_servo` | cells/iritia_servo.spice | active-RC integrator with an NMOS output stage, alike P and N sinks, hold and fast-acquire switches |
 | `iritia_bias` | cells/iritia_bias.spice | mirror tree from `iref`, stopped by bias_on |
 | `iritia_seq` | rtl/iritia_seq.sv, cells/iritia_seq.spice | the wake-up sequencer; the SPICE netlist is generated from the flow's gate-level netlist by `make seq-netlist` |
@@ -19,9 +19,9 @@ The channel is built from the blocks below, one hand-written subcircuit each. Th
 
 ## T-network and trim
 
-Codes 1, 2 and 3 give C0 + C1, C0 + C2 and C0 + C1 + C2, with C0 switched in by either CT bit through two parallel switches, so code 0 alone opens every segment. Codes 2 and 3 stand in a ratio of 1.23, so that each of their CT steps equals four RT steps, at boosts of 2.19 to 2.70. Code 1 serves the high-RC end (hot, high passives). There a boost of 2.7 left the loop 45 degrees and its peaking held the eye to 50%, so about 3 kOhm under the RT string, shorted by ct1, runs code 1 at a boost of 1.87 to 2.11, and its CT is 30% under that of code 2 so that its zeros continue the table. At typical the twelve peaking codes put their zeros 3.2 to 6.1% apart over a span of 1.68 (trim printout of the ac bench at tt in the CI run of 2026-12-22 at 20:49 UTC), so the nearest zero is within 3.1% of the LED pole over the whole table.
+Codes 1, 2 and 3 give C0 + C1, C0 + C2 and C0 + C1 + C2, with C0 switched in by either CT bit through two parallel switches, so code 0 alone opens every segment. The four RT codes of each CT code span 12 to 15% of zero, and each CT is sized so that its zeros continue the table. Code 3 serves low passives, at boosts of 2.22 to 2.74. Code 1 serves the high-RC end (hot, high passives). There a boost of 2.7 left the loop 45 degrees and its peaking held the eye to 50%, so RTX, about 3 kOhm under the RT string and shorted by ct1, runs code 1 at a boost of 1.92 to 2.17. Code 2 serves typical passives at every temperature. At 85 C the trim takes its highest RT code, where a boost of 2.74 raised the noise to 15.1 nA, so RTY, about 0.7 kOhm under RTX and shorted by ct0, runs code 2 at a boost of 2.14 to 2.56. At typical the twelve peaking codes of the drawn network put their zeros 3.0 to 7.3% apart over a span of 1.68, the widest step between the top of code 2 and the bottom of code 1, so the nearest zero is within 3.6% of the LED pole over the whole table (trim printout of the ac bench at tt, `signoff sim` of 2026-12-23 at 17:05 UTC, extracted).
 
-The trim searches a test copy of `iritia_tnet` (`benches/trim.inc`). It takes the shunt current as the difference of the currents at both ends of the copy, because the leads across RF1 and RF2 carry part of them. With the drawn core the copy stays the schematic; the extracted core's MIMs are within about 1% of it after the via change above.
+The trim searches a test copy of `iritia_tnet` (`benches/trim.inc`). It takes the shunt current as the difference of the currents at both ends of the copy, because the leads across RF1 and RF2 carry part of them. The copy is the T-network as drawn in the core, drawn alone as a cell of the channel's configurations and extracted with them, because the drawn network's zeros sit 0.6 to 0.9% under the schematic's (the capacitance that the drawn plates and routes add on J and on the segments), and at tt, 85 C the schematic picked a different code from the one nearest the pole. The model bench characterises the schematic copy; with the drawn copy the model's bandwidth error against the transistors grew from 2.7 to 5.8% at slow.
 
 ## Power-down and wake-up
 
@@ -59,7 +59,7 @@ The model bench (`python3 -m model.bench`, a command bench on iritia_core, iriti
 
 ## Headroom
 
-`make headroom` takes an operating point at every corner, crossing and mid-step case on the schematic and prints the margin of every current source, cascode and amplifying device above its saturation voltage (headroom.md, made on 2026-12-23 at 03:43 UTC on the design as it stands). Every device keeps 100 mV or more; the least is 108 mV, the bias cell's vbp reference at slow and at ss, -40 C, 1.7 V with low passives.
+`make headroom` takes an operating point at every corner, crossing and mid-step case on the schematic and prints the margin of every current source, cascode and amplifying device above its saturation voltage (headroom.md, made on 2026-12-23 at 18:35 UTC on the design as it stands). Every device keeps 100 mV or more; the least is 108 mV, the bias cell's vbp reference at slow and at ss, -40 C, 1.7 V with low passives.
 
 The folding nodes' drop below avdd is set by devices, not by a resistor. In the bias cell vcp comes from a diode of 36 cascode fingers in series at 2.5 uA, whose short-channel threshold follows the OTA's cascodes over process and temperature, so the folding nodes sit 0.37 to 0.52 V under avdd. A 210 kOhm poly resistor did this before and left the cascodes 49 mV above saturation at ff, 85 C, 1.7 V with high passives and the folding sources 87 mV at ss, -40 C, 1.7 V with low passives. In the servo the cascode replica runs through 1.3 MOhm instead of 1.6 MOhm, which gives its cascodes 334 mV at the hot crossing with high passives, where they had 35 mV.
 

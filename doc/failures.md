@@ -31,6 +31,7 @@ Each entry is a case where a block or bench did not work, with its cause and the
 ## Trim
 
 - **Zeros up to 9% off after CF moved inside the T-network.** The search took the shunt current as the sum of the currents through RF1 and RF2 from their DC values, so the lead capacitors' current was counted as shunt current. The shunt current is now the difference of the currents measured at both ends of the test copy, at the LED pole.
+- **The trim picked its code from the schematic T-network.** The drawn network's zeros sit 0.6 to 0.9% under the schematic's at tt, 27 C and 85 C, from the capacitance that the drawn plates and routes add on J and on the segments, so near a code change the benches ran a code that the part would not take (Noise). The T-network is now drawn alone as well and extracted with the channel's configurations, and the test copies are that extraction. The mid-step cases moved with it to the temperatures where the drawn trim changes code. Attempt: the model bench characterising the drawn copy too. Its bandwidth error against the transistors grew from 2.7 to 5.8% at slow and from 1.1 to 3.7% at tt (`signoff sim` of the model bench, 2026-12-23 at 17:05 to 17:16 UTC), so the model keeps the schematic copy.
 
 ## Supply rejection and headroom
 
@@ -71,6 +72,8 @@ Each entry is a case where a block or bench did not work, with its cause and the
 - **The 10 nA stretch row is missed at every corner (12.96, 10.03 and 13.65 nA at tt, slow and fast; it was 9.88 nA at slow with the N sink at two thirds of its current).** At tt and fast the budget shows no path within the current budget. In the 1 to 10 MHz band, the equalizer's boost of the amplifier's own white noise is 10.13 nA at tt and 10.51 at fast, so even noiseless sinks, servo and bias would leave 10.35 and 11.07 nA over the whole band. Of that, RF1 and RF2 (6.0 nA at tt) are fixed by the 92 dBOhm transimpedance, and the input pair (7.2 nA) halves its share only with twice its 210 uA tail, which the 300 uA supply row cannot carry. The sinks' floor is about 4kT/R at 20 uA, and their degeneration is held under about 13 kOhm by the 50 uA ambient range, with a switched range ruled out (design review, finding N4). The ambient's own shot noise at 20 uA, referred the same way, is 15.1 nA at tt, so the light's noise would exceed a 10 nA receiver anyway. The changes above are the attempts toward it, with 12.73 nA at tt and 13.45 nA at fast as the best figures, on a design that was not kept.
 
 - **13.60 nA at fast once the noise, headroom and supply changes were joined.** With the weaker common-mode loop of 1.5 uA CMFB tails, the bias cell's share of the 1 to 10 MHz noise at fast rose from 1.51 to 2.08 nA, most of it the vbn reference (xnref). On the schematic at fast a filter on vbn took the noise from 12.85 to 12.73 nA with 1200 um2 of NMOS gate, 12.75 with a 5 pF MIM and 12.78 with 400 um2 of NMOS gate, and a 90 kOhm resistor from iref to vbn in place of 18 kOhm changed nothing (12.85). The 1200 um2 filter is in the bias cell. With it and with five output sinks a side again (Amplifier core), the noise is 13.495 nA at fast and 13.501 nA at ff, 85 C, 1.7 V with low passives on the extracted blocks (`signoff sim` of the noise bench, 2026-12-23 at 03:20 UTC), With the N sink's replica equal to the sink again (Servo), the noise is 13.647 nA at fast and 13.651 nA at that crossing (`signoff sim`, 03:36 UTC), and the 13.5 nA aim is missed by 1.1%.
+
+- **Noise of 15.09 nA at tt, 85 C, 1.9 V and 15.08 nA at 1.8 V, against the specification's 15 nA.** No case ran typical transistors at 85 C, and the trim's test copies were the schematic T-network, whose zeros sit about 1% above the drawn network's. With the drawn network the nearest code there is RT 3, CT 2, the highest boost of the table (2.74), and the boosted feedback impedance raises the noise over the top of the band. RT 2, CT 2 gave 14.35 nA at 1.9 V. Fix: RTY, about 0.7 kOhm under RTX and shorted by ct0, so that CT code 2, which serves typical passives at every temperature, runs at a boost of 2.14 to 2.56, with C0 and C1 resized so that codes 1, 2 and 3 keep their zeros, and the trim reads the drawn network (Trim). The noise at tt, 85 C is then 14.42 nA at 1.9 V and at 1.8 V (RT 3, CT 2, boost 2.55), and 12.42, 10.02 and 13.64 nA at tt, slow and fast; the bandwidth at tt fell from 10.25 to 9.80 MHz, the eye rose from 70.5 to 71.5%, and the phase margin at tt stays at 47.9 degrees, held by CT code 1 (`signoff sim` of the noise, ac, eye and loops benches, extracted, 2026-12-23 at 17:02 to 17:11 UTC). The crossing tt_hot (tt, 85 C, 1.9 V) keeps the case in CI.
 
 ## Benches
 
@@ -114,3 +117,4 @@ Each entry is a case where a block or bench did not work, with its cause and the
 - **The bias fault no longer caught by the noise row.** With vcp from a diode stack of cascode fingers, the channel with the doubled NMOS reference runs at half its currents (151 uA at tt) without a bias collapsing, and its noise stayed at 12.89 nA at tt (fault run of the `make test` run started 2026-12-23 at 01:51 UTC) and 13.12 nA on the design as it stands, while its eye closed to 29.6% with no bit errors and its bandwidth fell to 8.19 MHz (`signoff sim` of the supply, noise, ac and eye benches with the patch, 2026-12-23 at 03:50 UTC). The fault is judged on the eye row now.
 - **The model's noise 81% off at fast.** The model bench's transistor channel gave 63.3 nA at ff, 85 C, 1.9 V against 13.6 nA in the noise bench (`make test` run started 2026-12-23 at 01:51 UTC). The same deck with the sequencer's reset-state stand-in gave 13.4 nA, and so did the gate-level deck with `.option rshunt=1e12`; tying hold, fast or bias_on to the rails, with the sequencer's cells still in the deck, left 63 nA. Nodes in the standard cells that only leakage holds made the noise analysis ill-conditioned at that corner. The bench's transistor deck carries the 1 TOhm shunt, and the model bench at fast gives a noise error of 10.71% (`signoff sim`, 2026-12-23 at 03:22 UTC).
 - **CI of 85 minutes against 30, and runs of 15 to 18 minutes against 10.** The clean-clone CI run of 2026-12-23 at 04:06 UTC (commit 4eed08a) took 85 min on 8 cores: signoff/iritia.toml 69 min 22 s and signoff/crossings.toml 83 min 23 s from start to report, core 2 min 27 s, bias 1 min 18 s and servo 4 min 39 s (`python3 tools/ci_times.py` on that run's folders). The model's PRBS15 record (two ngspice runs at a time) ran beside it for its first 41 minutes and the trim sweep's transistor check (one) for all of it. Every run took three to five times its time in the CI run of 2026-12-22 at 20:49 UTC: an offset sample 33 s on average against 7 s, a loops run of sixteen codes 756 s against 210 s. The five configurations start together and each runs 8 simulations, so up to 40 ran on 8 cores, and the crossings' 104 runs, at nice 5, waited behind iritia's. The slowest run of each bench in that run: in iritia, loops 15 min 53 s (slow, sixteen codes, as the locked phase-margin rows need), wake 15 min 13 s, model 9 min 33 s, eye 7 min 8 s, ac 4 min 49 s, startup 3 min 46 s, psrr 3 min 13 s, ambient 2 min 14 s, noise 1 min 38 s, offset 63 s, supply 44 s; in the crossings, eye 17 min 52 s (slow_hot), ac 14 min 57 s, loops 7 min 25 s (one CT code), noise 69 s; in core, bias and servo, 18, 3 and 18 s. Run alone on the same machine, `signoff run signoff/crossings.toml` on a clean clone of commit 86df16b took 36 min with drawing, against its 83 min inside CI. The CI time stands in `signoff/pending`. Ways to bring it down that were not built: fewer simulations at once than cores across the five configurations, and the crossings' ac bench on the reset-state stand-in, which finding P3 of the design review keeps gate-level.
+- **CI of 37 minutes against 30, with nothing beside it.** The clean-clone CI run of 2026-12-23 at 17:38 UTC (commit 468ef4d), with the crossing tt_hot added, took 36 min 54 s on 8 cores: signoff/iritia.toml 31 min 18 s and signoff/crossings.toml 36 min 1 s from start to report, core 34 s, bias 16 s and servo 1 min 17 s. The slowest run of each bench: in iritia, wake 9 min 6 s, loops 5 min 20 s (sixteen codes in one run), model 3 min 5 s, eye 2 min 57 s, startup 1 min 53 s, flow 1 min 49 s, ac 1 min 35 s, psrr 85 s, ambient 57 s, noise 32 s, offset 27 s, logic 17 s, supply 14 s; in the crossings, eye 8 min 43 s (slow_hot), ac 6 min 46 s, loops 2 min 33 s (one CT code), noise 21 s; in core, bias and servo, 2, 1 and 5 s (`python3 tools/ci_times.py` on that run's folders). Every run is under 10 min; the whole run stays over its 30 minute aim and in `signoff/pending`.

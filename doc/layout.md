@@ -1,6 +1,6 @@
 # Layout
 
-The core is drawn by `layout/iritia_core.py` with gdstk, from kit devices made by Magic's generators (`layout/kit.py`), and placed and wired by the scripts of each block (`layout/ota.py`, `layout/cmfb.py`, `layout/tnet.py`). The input pair is common-centroid (ABBA fingers with dummies), the CMFB's sense pairs share one row mirrored about its centre, the switch that opens the CMFB's divider in power-down sits beside the divider's lower half, and the two T-networks are mirrored about the centre line, with RTX below the RT string and its switch beside it, gated from the ct1 bus, with each MIM's bottom plate on the node the schematic puts second. The MIMs' top-plate vias cover a fifth of the plate along the edge where their wiring arrives, because Magic counts the met4 over met3 inside a MIM as capacitance on top of the model and full coverage overstated each capacitor by about 4%.
+The core is drawn by `layout/iritia_core.py` with gdstk, from kit devices made by Magic's generators (`layout/kit.py`), and placed and wired by the scripts of each block (`layout/ota.py`, `layout/cmfb.py`, `layout/tnet.py`). The input pair is common-centroid (ABBA fingers with dummies), the CMFB's sense pairs share one row mirrored about its centre, the switch that opens the CMFB's divider in power-down sits beside the divider's lower half, and the two T-networks are mirrored about the centre line, with RTX and RTY below the RT string and their switches beside them, gated from the ct1 and ct0 buses, with each MIM's bottom plate on the node the schematic puts second. The MIMs' top-plate vias cover a fifth of the plate along the edge where their wiring arrives, because Magic counts the met4 over met3 inside a MIM as capacitance on top of the model and full coverage overstated each capacitor by about 4%. `layout/tnet.py` also writes the T-network alone (build/gds/iritia_tnet.gds), which the channel's configurations extract for the trim's test copies.
 
 The core is 233.0 by 134.5 um (31,338 um2, `signoff run signoff/core.toml` in the CI run of 2026-12-22 at 06:24 UTC, which also gave the figures below). `signoff/core.toml` checks it alone: zero DRC errors in KLayout's deck and Magic's rules, an LVS match, and the core's open-loop differential gain at 1 kHz (37.8 dB worst, fast, against a 32 dB row). `make layout` writes build/gds/iritia_core.gds; no GDS or extraction output is committed.
 

@@ -29,7 +29,7 @@ In the design as it stands, with five-finger cascode units and five sinks a side
 
 ## Pole by corner
 
-The load and pole are computed for the variant's capacitance above, for the highest-boost code of CT 1 (RT 3), where the phase margin is least, and for the code that the trim picks. The margin is the worst of the sixteen codes in the loops bench in the CI run of 2026-12-23 at 04:06 UTC, on the design as it stands, over 0 and 20 uA of ambient at the sign-off corners and at 20 uA at the crossings.
+The load and pole are computed for the variant's capacitance above, for the highest-boost code of CT 1 (RT 3), where the phase margin is least, and for the code that the trim picks. The margin is the worst of the sixteen codes in the loops bench in the CI run of 2026-12-23 at 04:06 UTC, before CT code 2 took RTY, over 0 and 20 uA of ambient at the sign-off corners and at 20 uA at the crossings. In the CI run of 17:38 UTC on the design as it stands the worst margins at these corners were 47.94, 47.10, 48.89, 46.89, 46.11 and 50.42 degrees.
 
 | corner | load, RT 3 CT 1 (kOhm) | pole (MHz) | trimmed code | pole at trimmed code (MHz) | worst pm_diff (deg) | at code |
 |---|---|---|---|---|---|---|

@@ -122,29 +122,29 @@ The servo crosses lower at zero ambient because the P sink stands at 0.67 uA the
 
 ## The design as it stands
 
-Two of the changes above did not stay as they were. The N sink at two thirds of its replica's current slowed the servo at low ambient so much that ready rose before the output settled after the first power-up at slow, and its replica is the sink again; and the output sinks, cut to four a side for the supply in the same round, are five a side again, because one mismatch sample settled with the servo off (design failure notes, Servo and Amplifier core). A filter of 1200 um2 of NMOS gate on vbn in the bias cell was added. The budget of the design as it stands, from the noise bench in the CI run of 2026-12-23 at 04:06 UTC (commit 4eed08a), extracted, in nA rms input-referred:
+Two of the changes above did not stay as they were. The N sink at two thirds of its replica's current slowed the servo at low ambient so much that ready rose before the output settled after the first power-up at slow, and its replica is the sink again; and the output sinks, cut to four a side for the supply in the same round, are five a side again, because one mismatch sample settled with the servo off (design failure notes, Servo and Amplifier core). A filter of 1200 um2 of NMOS gate on vbn in the bias cell was added. RTY then took CT code 2's highest boost from 2.74 to 2.56, because at tt, 85 C, 1.9 V the trim lands on that code and the noise was 15.09 nA (design failure notes, Noise). The budget of the design as it stands, from the noise bench in the CI run on a clean clone of 2026-12-23 at 17:38 UTC (commit 468ef4d), extracted, in nA rms input-referred, at the sign-off corners and at that crossing:
 
-| block | tt, 10 kHz to 1 MHz | tt, 1 to 10 MHz | slow, 10 kHz to 1 MHz | slow, 1 to 10 MHz | fast, 10 kHz to 1 MHz | fast, 1 to 10 MHz |
-|---|---|---|---|---|---|---|
-| OTA input pair | 0.47 | 7.22 | 0.41 | 5.72 | 0.55 | 7.19 |
-| OTA tail | 0.05 | 0.02 | 0.07 | 0.25 | 0.10 | 0.40 |
-| folding sources | 0.10 | 2.80 | 0.08 | 2.03 | 0.13 | 3.00 |
-| cascodes | 0.01 | 0.26 | 0.01 | 0.19 | 0.01 | 0.28 |
-| output sinks | 0.05 | 1.58 | 0.04 | 1.19 | 0.06 | 1.65 |
-| CMFB | 0.06 | 0.02 | 0.10 | 0.39 | 0.14 | 0.57 |
-| RF1 and RF2 | 0.93 | 6.00 | 0.78 | 4.38 | 1.09 | 6.46 |
-| RT string and switches | 0.08 | 2.17 | 0.07 | 1.65 | 0.10 | 2.36 |
-| leads | 0.07 | 0.35 | 0.07 | 0.29 | 0.08 | 0.39 |
-| output resistor | 0.01 | 0.44 | 0.01 | 0.29 | 0.02 | 0.51 |
-| servo input resistors and amplifier | 1.16 | 0.14 | 0.77 | 0.10 | 1.81 | 0.15 |
-| P sink | 1.42 | 6.47 | 1.19 | 5.13 | 1.68 | 6.60 |
-| N sink | 0.72 | 3.81 | 0.63 | 2.91 | 0.80 | 3.99 |
-| bias | 1.67 | 0.05 | 1.32 | 0.63 | 2.41 | 0.88 |
-| input ties and vpd filter | 0.00 | 0.00 | 0.01 | 0.03 | 0.03 | 0.15 |
-| all devices | 2.79 | 12.65 | 2.22 | 9.78 | 3.75 | 13.12 |
-| ambient shot noise (not in the sum) | 2.59 | 14.97 | 2.63 | 14.04 | 2.56 | 13.30 |
+| block | tt, 10 kHz to 1 MHz | tt, 1 to 10 MHz | slow, 10 kHz to 1 MHz | slow, 1 to 10 MHz | fast, 10 kHz to 1 MHz | fast, 1 to 10 MHz | tt, 85 C, 1.9 V, 10 kHz to 1 MHz | tt, 85 C, 1.9 V, 1 to 10 MHz |
+|---|---|---|---|---|---|---|---|---|
+| OTA input pair | 0.47 | 6.89 | 0.41 | 5.71 | 0.55 | 7.19 | 0.49 | 8.28 |
+| OTA tail | 0.05 | 0.02 | 0.07 | 0.25 | 0.10 | 0.40 | 0.06 | 0.03 |
+| folding sources | 0.10 | 2.67 | 0.08 | 2.03 | 0.13 | 3.00 | 0.11 | 3.43 |
+| cascodes | 0.01 | 0.25 | 0.01 | 0.19 | 0.01 | 0.28 | 0.01 | 0.31 |
+| output sinks | 0.05 | 1.51 | 0.04 | 1.19 | 0.06 | 1.65 | 0.06 | 1.88 |
+| CMFB | 0.06 | 0.02 | 0.10 | 0.38 | 0.14 | 0.57 | 0.07 | 0.03 |
+| RF1 and RF2 | 0.93 | 5.72 | 0.78 | 4.38 | 1.09 | 6.46 | 1.00 | 6.57 |
+| RT string and switches | 0.08 | 2.09 | 0.07 | 1.64 | 0.10 | 2.36 | 0.09 | 2.34 |
+| leads | 0.07 | 0.35 | 0.07 | 0.29 | 0.08 | 0.39 | 0.08 | 0.40 |
+| output resistor | 0.01 | 0.42 | 0.01 | 0.29 | 0.02 | 0.51 | 0.01 | 0.55 |
+| servo input resistors and amplifier | 1.16 | 0.13 | 0.77 | 0.10 | 1.81 | 0.15 | 1.32 | 0.17 |
+| P sink | 1.42 | 6.22 | 1.19 | 5.12 | 1.68 | 6.60 | 1.50 | 7.04 |
+| N sink | 0.72 | 3.67 | 0.63 | 2.90 | 0.80 | 3.98 | 0.74 | 4.01 |
+| bias | 1.67 | 0.05 | 1.32 | 0.62 | 2.41 | 0.88 | 1.83 | 0.05 |
+| input ties and vpd filter | 0.00 | 0.00 | 0.01 | 0.03 | 0.03 | 0.15 | 0.01 | 0.05 |
+| all devices | 2.79 | 12.10 | 2.22 | 9.77 | 3.75 | 13.11 | 3.03 | 14.10 |
+| ambient shot noise (not in the sum) | 2.59 | 14.39 | 2.63 | 14.04 | 2.56 | 13.29 | 2.60 | 15.19 |
 
-The whole band gives 12.96, 10.03 and 13.65 nA at tt, slow and fast. Against the budget above the N sink's 1 to 10 MHz share rose from 3.32 to 3.81 nA at tt with its current, and the bias block's fell from 1.51 to 0.88 nA at fast with the vbn filter. The 13.5 nA aim is missed by about 1% at fast and at ff, 85 C, 1.7 V with low passives, and stands in the pending list with that figure.
+The whole band gives 12.42, 10.02 and 13.64 nA at tt, slow and fast, and 14.42 nA at tt, 85 C, 1.9 V. Against the budget above the N sink's 1 to 10 MHz share rose from 3.32 to 3.67 nA at tt with its current, and the bias block's fell from 1.51 to 0.88 nA at fast with the vbn filter. At tt, 85 C, 1.9 V every block of the high band is boosted more than at tt, since CT code 2's highest boost still stands there, and the input pair, RF1 and RF2 and the P sink hold 81% of the 1 to 10 MHz power. The 13.5 nA aim is missed by about 1% at fast and at ff, 85 C, 1.7 V with low passives and by 7% at tt, 85 C, 1.9 V, and stands in the pending list with those figures.
 
 ## The 10 nA stretch row
 

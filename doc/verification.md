@@ -31,7 +31,7 @@ Eye, bandwidth, peaking, noise, settling and loop margins are measured from the 
 
 ## Crossings and mid-step cases
 
-`signoff/crossings.toml` runs the ac, eye, loops and noise benches in CI at the seven crossings of the specification's ranges and at six mid-step cases: the sign-off corners at the temperatures where the trim puts the zero 1.8 to 2.6% from the LED pole on either side of a code change (tt at 5 and 7.5 C, slow at 35 and 37.5 C, fast at 25 and 27.5 C). Its rows are trim_zero, bw, peaking, eye, function, pm_diff and noise with the specification's limits, and the five margin aims. crossings.md holds its run in the CI run of 2026-12-23 at 04:06 UTC on the extracted core, bias cell and servo. Every row of the specification is met there; the thinnest are the phase margin at ss, -40 C, 1.7 V with low passives (45.96 degrees), the bandwidth at ff, -40 C, 1.7 V with low passives (7.22 MHz) and the noise at ff, 85 C, 1.7 V with low passives (13.65 nA).
+`signoff/crossings.toml` runs the ac, eye, loops and noise benches in CI at eight crossings of the specification's ranges, one of them typical transistors and passives at 85 C and 1.9 V, and at six mid-step cases: the sign-off corners at the temperatures where the trim of the drawn T-network puts the zero 1.6 to 2.5% from the LED pole on either side of a code change (tt at -17.5 and -15 C, slow at 37.5 and 40 C, fast at 12.5 and 15 C). Its rows are trim_zero, bw, peaking, eye, function, pm_diff and noise with the specification's limits, and the five margin aims. crossings.md holds its run in the CI run on a clean clone of 2026-12-23 at 17:38 UTC on the extracted core, bias cell and servo. Every row of the specification is met there; the thinnest are the phase margin at ss, -40 C, 1.7 V with low passives (46.11 degrees), the bandwidth at ff, -40 C, 1.7 V with low passives (7.23 MHz) and the noise at tt, 85 C, 1.9 V (14.42 nA).
 
 ## Planted faults
 
