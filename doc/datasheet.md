@@ -150,7 +150,7 @@ The curves come from the same runs as the table above, the PRBS15 eyes and the t
 
 ### Choosing the trim code
 
-The zero of each code is at 1/(2 pi (RT + RF1||RF2) CT), and the trim picks the code whose zero is nearest the LED pole. RT sets the boost (1.9 to 2.75) and CT places the zero. Because the poly resistors and MIM capacitors move with process and temperature, the code should be chosen at the part's own conditions, for example from a measured response to a known LED or from a copy of the T-network on the same die. Neighbouring codes are 3.0 to 7.3% apart at typical, so the nearest code is within 3.6% of the pole.
+The zero of each code is at 1/(2 pi (RT + RF1||RF2) CT), and the trim picks the code whose zero is nearest the LED pole. RT sets the boost (1.9 to 2.75) and CT places the zero. Because the poly resistors and MIM capacitors move with process and temperature, the code should be chosen at the part's own conditions, for example from a measured response to a known LED or from a copy of the T-network on the same die. Neighbouring codes are 3.0 to 7.3% apart at typical (trim printout of the ac bench at tt in the run named under Electrical characteristics), so the nearest code is within 3.6% of the pole.
 
 ### Reference current
 

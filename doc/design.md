@@ -19,7 +19,7 @@ The channel is built from the blocks below, one hand-written subcircuit each. Th
 
 ## T-network and trim
 
-Codes 1, 2 and 3 give C0 + C1, C0 + C2 and C0 + C1 + C2, with C0 switched in by either CT bit through two parallel switches, so code 0 alone opens every segment. The four RT codes of each CT code span 12 to 15% of zero, and each CT is sized so that its zeros continue the table. Code 3 serves low passives, at boosts of 2.22 to 2.74. Code 1 serves the high-RC end (hot, high passives). There a boost of 2.7 left the loop 45 degrees and its peaking held the eye to 50%, so RTX, about 3 kOhm under the RT string and shorted by ct1, runs code 1 at a boost of 1.92 to 2.17. Code 2 serves typical passives at every temperature. At 85 C the trim takes its highest RT code, where a boost of 2.74 raised the noise to 15.1 nA, so RTY, about 0.7 kOhm under RTX and shorted by ct0, runs code 2 at a boost of 2.14 to 2.56. At typical the twelve peaking codes of the drawn network put their zeros 3.0 to 7.3% apart over a span of 1.68, the widest step between the top of code 2 and the bottom of code 1, so the nearest zero is within 3.6% of the LED pole over the whole table (trim printout of the ac bench at tt, `signoff sim` of 2026-12-23 at 17:05 UTC, extracted).
+Codes 1, 2 and 3 give C0 + C1, C0 + C2 and C0 + C1 + C2, with C0 switched in by either CT bit through two parallel switches, so code 0 alone opens every segment. The four RT codes of each CT code span 12 to 15% of zero, and each CT is sized so that its zeros continue the table. Code 3 serves low passives, at boosts of 2.22 to 2.74. Code 1 serves the high-RC end (hot, high passives). There a boost of 2.7 left the loop 45 degrees and its peaking held the eye to 50%, so RTX, about 3 kOhm under the RT string and shorted by ct1, runs code 1 at a boost of 1.92 to 2.17. Code 2 serves typical passives at every temperature. At 85 C the trim takes its highest RT code, where a boost of 2.74 raised the noise to 15.1 nA, so RTY, about 0.7 kOhm under RTX and shorted by ct0, runs code 2 at a boost of 2.14 to 2.56. At typical the twelve peaking codes of the drawn network put their zeros 3.0 to 7.3% apart over a span of 1.68, the widest step between the top of code 2 and the bottom of code 1, so the nearest zero is within 3.6% of the LED pole over the whole table (trim printout of the ac bench at tt in the CI run on a clean clone of 2026-12-23 at 17:38 UTC, commit 468ef4d, extracted).
 
 The trim searches a test copy of `iritia_tnet` (`benches/trim.inc`). It takes the shunt current as the difference of the currents at both ends of the copy, because the leads across RF1 and RF2 carry part of them. The copy is the T-network as drawn in the core, drawn alone as a cell of the channel's configurations and extracted with them, because the drawn network's zeros sit 0.6 to 0.9% under the schematic's (the capacitance that the drawn plates and routes add on J and on the segments), and at tt, 85 C the schematic picked a different code from the one nearest the pole. The model bench characterises the schematic copy; with the drawn copy the model's bandwidth error against the transistors grew from 2.7 to 5.8% at slow.
 
