@@ -398,6 +398,12 @@ of 2026-12-23 at 04:06 UTC (commit 4eed08a), before CT code 2 took RTY (S9).
      - serious
      - RTY caps CT code 2's boost at 2.56; the trim reads the drawn network.
      - Crossing tt_hot, row noise.
+   * - S10
+     - Datasheet ranges (LED pole 1.6 to 4.4 MHz, photodiode 3.6 to 4.4 pF)
+       beyond the runs; start-up, eye rows lacked conditions.
+     - moderate
+     - Narrowed to 3 MHz, 4 pF; conditions added.
+     - Model bench at 1.6 MHz; fast_cold ac at 4.4 pF.
    * - N3
      - The noise stretch row (10 nA) is not reachable by the sinks alone
        (design review of the plan, section on noise, margin, flicker and the

@@ -8,8 +8,9 @@ STAND_IN = ROOT / "benches" / "seq_reset.inc"
 NETLIST = ROOT / "cells" / "iritia_seq.spice"
 GATE_LEVEL = ".include $ROOT/cells/iritia_seq.spice"
 RESET_STATE = ".include $ROOT/benches/seq_reset.inc"
-# where the sequencer's state moves, the bench that carries it at every corner of every
-# configuration, and psrr, whose figure moves with the operating point's path
+# where the sequencer's state moves (wake), startup, where it powers up held in reset,
+# the bench that carries it at every corner of every configuration, and psrr, whose
+# figure moves with the operating point's path
 KEEP_GATE_LEVEL = {"ac", "psrr", "startup", "wake"}
 CONFIGS = [ROOT / "signoff" / "iritia.toml", ROOT / "signoff" / "crossings.toml", ROOT / "signoff" / "common" / "channel.toml"]
 

@@ -102,7 +102,7 @@ Two commands do everything on a fresh machine:
 - `make signoff` runs every bench at every corner and prints the specification table.
 - `make test` compiles the Verilog-A model, runs the Python tests (pytest), draws the core, the bias cell, the servo and the T-network alone, then runs `signoff run` on each configuration in `signoff/`: `iritia.toml` (every row of the specification and the project's rows, with the extracted core, bias cell and servo, the model, the sequencer's benches and its flow), `crossings.toml` (the crossings and mid-step cases), `core.toml`, `bias.toml` and `servo.toml` (each drawn block alone, kind analog).
 
-`.ci/run` installs what these need (Python packages into `.pydeps` inside the clone; ngspice, Magic, netgen and KLayout from Debian where missing) and calls `make test`. The CI run on a clean clone of 2026-12-23 at 17:38 UTC (commit 468ef4d) took 37 min of wall time on 8 cores and ended in SIGNOFF PASS for core, bias and servo and SIGNOFF OPEN for iritia and crossings, whose open items are those of the pending list. The CI time is over its 30 minute aim and stands in `signoff/pending`. The sequencer's gate-level netlist runs where its state moves (startup, wake), in psrr and in the ac bench at every corner of both configurations; the other benches tie its outputs to the reset levels, with the reason beside each bench in `signoff/`. `python3 tools/ci_times.py build/signoff/NAME` prints where a run's time went.
+`.ci/run` installs what these need (Python packages into `.pydeps` inside the clone; ngspice, Magic, netgen and KLayout from Debian where missing) and calls `make test`. The CI run on a clean clone of 2026-12-23 at 17:38 UTC (commit 468ef4d) took 37 min of wall time on 8 cores and ended in SIGNOFF PASS for core, bias and servo and SIGNOFF OPEN for iritia and crossings, whose open items are those of the pending list. The CI time is over its 30 minute aim and stands in `signoff/pending`. The sequencer's gate-level netlist runs where its state moves (wake), in startup, where it is held in reset through the supply ramp, in psrr and in the ac bench at every corner of both configurations; the other benches tie its outputs to the reset levels, with the reason beside each bench in `signoff/`. `python3 tools/ci_times.py build/signoff/NAME` prints where a run's time went.
 
 The project needs `signoff`, the sign-off command of this design flow. It judges every row of the specification from the project's own benches. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed items, all of which are listed in `signoff/pending`.
 

@@ -86,11 +86,13 @@ These are the kit's 1.8 V device limits and have not been characterised for this
 | avdd, dvdd | 1.7 | 1.8 | 1.9 | V |
 | temperature | -40 | 27 | 85 | C |
 | iref | | 5 | | uA |
-| photodiode capacitance | 3.6 | 4 | 4.4 | pF |
+| photodiode capacitance | | 4 | | pF |
 | ambient photocurrent | 0 | | 20 | uA |
-| LED pole | 1.6 | 3 | 4.4 | MHz |
+| LED pole | | 3 | | MHz |
 | clk | | 32.768 | | kHz |
 | load on each output | | 200 | | fF |
+
+The electrical characteristics are taken with a 4 pF photodiode and a 3 MHz LED pole. With 4.4 pF the equalized bandwidth falls to 6.64 MHz at ff, -40 C, 1.7 V with low passives and 20 uA ambient, under its 7 MHz row (the crossings' ac deck of the CI run of 2026-12-23 at 19:26 UTC, run again with 4.4 pF at 21:20 UTC). A 1.6 MHz LED pole fails at the sign-off corners (Choosing the trim code).
 
 ## Electrical characteristics
 
@@ -104,7 +106,7 @@ From the CI run on a clean clone of 2026-12-23 at 17:38 UTC (commit 468ef4d). Mi
 | Equalized bandwidth | -3 dB from LED drive, 3 MHz LED pole, trimmed | 7.225 | 9.753 to 9.795 | 10.18 | >= 7 | MHz | extracted iritia_core, iritia_bias, iritia_servo, iritia_tnet |
 | Peaking | equalized response above its 100 kHz value | 0 | 0.06053 to 0.07362 | 0.4526 | <= 1.5 | dB | extracted iritia_core, iritia_bias, iritia_servo, iritia_tnet |
 | Input-referred noise | 10 kHz to 10 MHz, 20 uA ambient | 10.02 | 12.42 | 14.42 | <= 15 | nA | extracted iritia_core, iritia_bias, iritia_servo, iritia_tnet |
-| Vertical eye opening | 28 Mb/s PRBS7, 86.4 nApp over 20 uA | 56.5 | 71.45 | 76.12 | >= 50 | % | extracted iritia_core, iritia_bias, iritia_servo, iritia_tnet |
+| Vertical eye opening | 28 Mb/s PRBS7, 86.4 nApp over 20 uA; worst inner opening at the best phase over the distance between the mean one and zero levels | 56.5 | 71.45 | 76.12 | >= 50 | % | extracted iritia_core, iritia_bias, iritia_servo, iritia_tnet |
 | Bit errors | two PRBS7 periods | 0 | 0 | 0 | <= 0 |  | extracted iritia_core, iritia_bias, iritia_servo, iritia_tnet |
 | Transimpedance spread | 0 to 20 uA ambient | 0.0342 | 0.0342 | 0.0511 | <= 1 | dB | extracted iritia_core, iritia_bias, iritia_servo, iritia_tnet |
 | Transimpedance spread | 0 to 50 uA ambient | 0.0762 | 0.0768 | 0.1598 | <= 1 (stretch) | dB | extracted iritia_core, iritia_bias, iritia_servo, iritia_tnet |
@@ -116,15 +118,15 @@ From the CI run on a clean clone of 2026-12-23 at 17:38 UTC (commit 468ef4d). Mi
 | Servo loop phase margin | worst of 16 codes | 76.07 | 76.45 to 85.58 | 86.06 | >= 60 | deg | extracted iritia_core, iritia_bias, iritia_servo, iritia_tnet |
 | Servo loop crossing, lowest | over all codes | 1.543 | 1.612 to 4.967 | 5.89 | >= 1 | kHz | extracted iritia_core, iritia_bias, iritia_servo, iritia_tnet |
 | Servo loop crossing, highest | over all codes | 1.543 | 1.612 to 4.967 | 5.89 | <= 8 | kHz | extracted iritia_core, iritia_bias, iritia_servo, iritia_tnet |
-| Start-up time | 10 us supply ramp, 20 uA ambient, to 1 mV | 196.7 | 240.8 | 282.4 | <= 1000 | us | extracted iritia_core, iritia_bias, iritia_servo, iritia_tnet |
-| Wake-up time | pd falling to ready and 1 mV, 32.768 kHz clock | 473.5 | 473.5 to 538.5 | 538.5 | <= 600 | us | extracted iritia_core, iritia_bias, iritia_servo, iritia_tnet |
+| Start-up time | 10 us supply ramp, rst_n held low, 20 uA ambient, to 1 mV; with reset released see wake-up time | 196.7 | 240.8 | 282.4 | <= 1000 | us | extracted iritia_core, iritia_bias, iritia_servo, iritia_tnet |
+| Wake-up time | pd falling, or rst_n rising after power-up, to ready and 1 mV, 32.768 kHz clock | 473.5 | 473.5 to 538.5 | 538.5 | <= 600 | us | extracted iritia_core, iritia_bias, iritia_servo, iritia_tnet |
 | Power-down current | avdd, 20 uA ambient, reference excluded | 0.01395 | 0.02482 to 0.03494 | 0.2249 | <= 0.5 | uA | extracted iritia_core, iritia_bias, iritia_servo, iritia_tnet |
 | Trimmed zero against LED pole | 3 MHz pole | -3.264 | 0.1218 to 0.1219 | 2.421 | -6 to 6 | % | extracted iritia_core, iritia_bias, iritia_servo, iritia_tnet |
 | Model bandwidth error | against the transistors, 3 MHz pole | 0.7533 | 1.076 | 2.682 | <= 10 | % | model |
 
 <!-- end of characteristics -->
 
-The figures marked extracted were simulated with the drawn core, bias cell and servo extracted by Magic (capacitance only), the sequencer as the flow's gate-level netlist on the kit's standard-cell transistors in the benches where its state moves, and the wiring between the blocks ideal. Model figures come from the Verilog-A model with parameters taken from block runs at the same corner.
+The figures marked extracted were simulated with the drawn core, bias cell and servo extracted by Magic (capacitance only), the sequencer as the flow's gate-level netlist on the kit's standard-cell transistors in wake-up, where its state moves, in start-up, where it is held in reset, and in the ac and supply-rejection benches, and the wiring between the blocks ideal. Model figures come from the Verilog-A model with parameters taken from block runs at the same corner.
 
 ## Typical curves
 
@@ -150,7 +152,7 @@ The curves come from the same runs as the table above, the PRBS15 eyes and the t
 
 ### Choosing the trim code
 
-The zero of each code is at 1/(2 pi (RT + RF1||RF2) CT), and the trim picks the code whose zero is nearest the LED pole. RT sets the boost (1.9 to 2.75) and CT places the zero. Because the poly resistors and MIM capacitors move with process and temperature, the code should be chosen at the part's own conditions, for example from a measured response to a known LED or from a copy of the T-network on the same die. Neighbouring codes are 3.0 to 7.3% apart at typical (trim printout of the ac bench at tt in the run named under Electrical characteristics), so the nearest code is within 3.6% of the pole.
+The zero of each code is at 1/(2 pi (RT + RF1||RF2) CT), and the trim picks the code whose zero is nearest the LED pole. RT sets the boost (1.9 to 2.75) and CT places the zero. Because the poly resistors and MIM capacitors move with process and temperature, the code should be chosen at the part's own conditions, for example from a measured response to a known LED or from a copy of the T-network on the same die. Neighbouring codes are 3.0 to 7.3% apart at typical (trim printout of the ac bench at tt in the run named under Electrical characteristics), so the nearest code is within 3.6% of the pole. A 1.6 MHz pole fails: its nearest code leaves 2.2 to 4.1 MHz of equalized bandwidth at the sign-off corners, under the 7 MHz that 28 Mb/s needs (the model bench's transistor check in the CI run on a clean clone of 2026-12-23 at 19:26 UTC, commit 232780a). A 4.4 MHz pole gave 10.6 to 14.4 MHz there and was not run at the crossings.
 
 ### Reference current
 
