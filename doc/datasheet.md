@@ -126,7 +126,7 @@ From the CI run on a clean clone of 2026-12-23 at 17:38 UTC (commit 468ef4d). Mi
 
 <!-- end of characteristics -->
 
-The figures marked extracted were simulated with the drawn core, bias cell and servo extracted by Magic (capacitance only), the sequencer as the flow's gate-level netlist on the kit's standard-cell transistors in wake-up, where its state moves, in start-up, where it is held in reset, and in the ac and supply-rejection benches, and the wiring between the blocks ideal. Model figures come from the Verilog-A model with parameters taken from block runs at the same corner.
+The figures marked extracted were simulated with the drawn core, bias cell and servo extracted by Magic (capacitance only), the trim's copies of the T-network extracted from it drawn alone, the sequencer as the flow's gate-level netlist on the kit's standard-cell transistors in wake-up, where its state moves, in start-up, where it is held in reset, and in the ac and supply-rejection benches, and the wiring between the blocks ideal. Model figures come from the Verilog-A model with parameters taken from block runs at the same corner.
 
 ## Typical curves
 

@@ -117,4 +117,4 @@ Each entry is a case where a block or bench did not work, with its cause and the
 - **The bias fault no longer caught by the noise row.** With vcp from a diode stack of cascode fingers, the channel with the doubled NMOS reference runs at half its currents (151 uA at tt) without a bias collapsing, and its noise stayed at 12.89 nA at tt (fault run of the `make test` run started 2026-12-23 at 01:51 UTC) and 13.12 nA on the design as it stands, while its eye closed to 29.6% with no bit errors and its bandwidth fell to 8.19 MHz (`signoff sim` of the supply, noise, ac and eye benches with the patch, 2026-12-23 at 03:50 UTC). The fault is judged on the eye row now.
 - **The model's noise 81% off at fast.** The model bench's transistor channel gave 63.3 nA at ff, 85 C, 1.9 V against 13.6 nA in the noise bench (`make test` run started 2026-12-23 at 01:51 UTC). The same deck with the sequencer's reset-state stand-in gave 13.4 nA, and so did the gate-level deck with `.option rshunt=1e12`; tying hold, fast or bias_on to the rails, with the sequencer's cells still in the deck, left 63 nA. Nodes in the standard cells that only leakage holds made the noise analysis ill-conditioned at that corner. The bench's transistor deck carries the 1 TOhm shunt, and the model bench at fast gives a noise error of 10.71% (`signoff sim`, 2026-12-23 at 03:22 UTC).
 - **CI of 85 minutes against 30, and runs of 15 to 18 minutes against 10.** The clean-clone CI run of 2026-12-23 at 04:06 UTC (commit 4eed08a) took 85 min on 8 cores: signoff/iritia.toml 69 min 22 s and signoff/crossings.toml 83 min 23 s from start to report, core 2 min 27 s, bias 1 min 18 s and servo 4 min 39 s (`python3 tools/ci_times.py` on that run's folders). The model's PRBS15 record (two ngspice runs at a time) ran beside it for its first 41 minutes and the trim sweep's transistor check (one) for all of it. Every run took three to five times its time in the CI run of 2026-12-22 at 20:49 UTC: an offset sample 33 s on average against 7 s, a loops run of sixteen codes 756 s against 210 s. The five configurations start together and each runs 8 simulations, so up to 40 ran on 8 cores, and the crossings' 104 runs, at nice 5, waited behind iritia's. The slowest run of each bench in that run: in iritia, loops 15 min 53 s (slow, sixteen codes, as the locked phase-margin rows need), wake 15 min 13 s, model 9 min 33 s, eye 7 min 8 s, ac 4 min 49 s, startup 3 min 46 s, psrr 3 min 13 s, ambient 2 min 14 s, noise 1 min 38 s, offset 63 s, supply 44 s; in the crossings, eye 17 min 52 s (slow_hot), ac 14 min 57 s, loops 7 min 25 s (one CT code), noise 69 s; in core, bias and servo, 18, 3 and 18 s. Run alone on the same machine, `signoff run signoff/crossings.toml` on a clean clone of commit 86df16b took 36 min with drawing, against its 83 min inside CI. The CI time stands in `signoff/pending`. Ways to bring it down that were not built: fewer simulations at once than cores across the five configurations, and the crossings' ac bench on the reset-state stand-in, which finding P3 of the design review keeps gate-level.
-- **CI of 37 minutes against 30, with nothing beside it.** The clean-clone CI run of 2026-12-23 at 17:38 UTC (commit 468ef4d), with the crossing tt_hot added, took 36 min 54 s on 8 cores: signoff/iritia.toml 31 min 18 s and signoff/crossings.toml 36 min 1 s from start to report, core 34 s, bias 16 s and servo 1 min 17 s. The slowest run of each bench: in iritia, wake 9 min 6 s, loops 5 min 20 s (sixteen codes in one run), model 3 min 5 s, eye 2 min 57 s, startup 1 min 53 s, flow 1 min 49 s, ac 1 min 35 s, psrr 85 s, ambient 57 s, noise 32 s, offset 27 s, logic 17 s, supply 14 s; in the crossings, eye 8 min 43 s (slow_hot), ac 6 min 46 s, loops 2 min 33 s (one CT code), noise 21 s; in core, bias and servo, 2, 1 and 5 s (`python3 tools/ci_times.py` on that run's folders). The next clean-clone run, of 18:37 UTC (commit 303a30d, records only), took 42 min 26 s with the same figures, its slowest runs wake 9 min 21 s and the crossings' eye 9 min 18 s. A third, of 19:26 UTC (commit 232780a, records only), took 50 min with the same figures, and there two runs passed 10 min: wake after reset at tt, 11 min 5 s, and the crossings' ac at ff, -40 C, 1.7 V with low passives, 10 min 32 s. The same simulations took a third longer from one run to the next on this machine, so the wake bench, one wake-up a run, and the gate-level ac bench at the crossings are the runs to split or shorten first. The whole run stays over its 30 minute aim and in `signoff/pending`.
+- **CI of 37 minutes against 30, with nothing beside it.** The clean-clone CI run of 2026-12-23 at 17:38 UTC (commit 468ef4d), with the crossing tt_hot added, took 36 min 54 s on 8 cores: signoff/iritia.toml 31 min 18 s and signoff/crossings.toml 36 min 1 s from start to report, core 34 s, bias 16 s and servo 1 min 17 s. The slowest run of each bench: in iritia, wake 9 min 6 s, loops 5 min 20 s (sixteen codes in one run), model 3 min 5 s, eye 2 min 57 s, startup 1 min 53 s, flow 1 min 49 s, ac 1 min 35 s, psrr 85 s, ambient 57 s, noise 32 s, offset 27 s, logic 17 s, supply 14 s; in the crossings, eye 8 min 43 s (slow_hot), ac 6 min 46 s, loops 2 min 33 s (one CT code), noise 21 s; in core, bias and servo, 2, 1 and 5 s (`python3 tools/ci_times.py` on that run's folders). The next clean-clone run, of 18:37 UTC (commit 303a30d, records only), took 42 min 26 s with the same figures, its slowest runs wake 9 min 21 s and the crossings' eye 9 min 18 s. A third, of 19:26 UTC (commit 232780a, records only), took 50 min with the same figures, and there two runs passed 10 min: wake after reset at tt, 11 min 5 s, and the crossings' ac at ff, -40 C, 1.7 V with low passives, 10 min 32 s. The same simulations took a third longer from one run to the next on this machine, so the wake bench, one wake-up a run, and the gate-level ac bench at the crossings are the runs to split or shorten first. A fourth, of 21:26 UTC (commit 988d89f, documents only), took 47 min with the same figures, and the same two runs passed 10 min: wake at tt after a power-down with rising ambient, 10 min 52 s, and the crossings' ac at ff, -40 C, 1.7 V with low passives and 20 uA, 10 min 10 s. In that run `make test` had both long configurations running side by side, sixteen ngspice processes on eight cores, and the crossings' processes at nice 5 took about a quarter of a core each; the same ac deck with 4.4 pF, two at a time on the otherwise idle machine at 21:20 UTC, took about 2 min. The whole run stays over its 30 minute aim and in `signoff/pending`.
